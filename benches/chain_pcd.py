@@ -1,0 +1,203 @@
+#!/usr/bin/env python3
+"""Levels of the pcd_buf chain bench, from the chain_pcd.raw file of one run.
+
+In each measured cycle the data bit d selects the rail of every stage that
+should be 1 (a when d is 1, an when d is 0), and the other rail should be 0.
+high0 is taken over the evaluation half-cycles (clk at or above vdd/2) and
+peak0 over the whole cycles, because the 0 rail of a deep stage peaks while
+clk is still rising. The failing depth is judged on high0 unless told otherwise.
+"""
+
+import os
+import sys
+
+import numpy
+
+STAGES = 8
+RAW_NAME = "chain_pcd.raw"
+
+
+class LevelError(Exception):
+    pass
+
+
+def read_raw(path):
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except OSError as error:
+        raise LevelError(f"cannot read raw file {path}: {error.strerror}")
+
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        if b"Values:" in data:
+            raise LevelError(f"{path} is an ASCII raw file, the bench writes binary")
+        raise LevelError(f"{path} is not an ngspice binary raw file")
+
+    header = data[:marker].decode("latin-1").splitlines()
+    fields = {}
+    for line in header:
+        key, colon, value = line.partition(":")
+        if colon and not line.startswith("\t"):
+            fields[key.strip()] = value.strip()
+
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise LevelError(f"{path} has no readable variable or point count")
+    if "complex" in fields.get("Flags", ""):
+        raise LevelError(f"{path} holds complex data, a transient run is expected")
+    if count < 1 or points < 1:
+        raise LevelError(f"{path} holds no data")
+
+    try:
+        first = header.index("Variables:") + 1
+    except ValueError:
+        raise LevelError(f"{path} has no variable list")
+    names = []
+    for line in header[first:first + count]:
+        parts = line.split()
+        if len(parts) < 3 or parts[0] != str(len(names)):
+            raise LevelError(f"{path} has a garbled variable list")
+        names.append(parts[1].lower())
+    if len(names) != count:
+        raise LevelError(f"{path} lists {len(names)} of {count} variables")
+
+    body = data[marker + len(b"Binary:\n"):]
+    expected = 8 * count * points
+    if len(body) != expected:
+        raise LevelError(f"{path} holds {len(body)} data bytes, {expected} expected "
+                         f"for {count} variables at {points} points")
+    table = numpy.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not numpy.all(numpy.isfinite(table)):
+        raise LevelError(f"{path} holds values that are not finite")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def vector(vectors, name):
+    if name not in vectors:
+        raise LevelError(f"vector {name} is missing from the raw file")
+    return numpy.asarray(vectors[name], dtype=float)
+
+
+def supply(vectors):
+    vdd = vector(vectors, "v(vdd)")
+    level = float(numpy.median(vdd))
+    if level <= 0 or numpy.max(numpy.abs(vdd - level)) > 1e-6 * max(level, 1.0):
+        raise LevelError("v(vdd) is not a constant positive supply")
+    return level
+
+
+def measured_cycles(vectors, vdd):
+    """Sample indices of each complete measured cycle and of its evaluation half."""
+    clk = vector(vectors, "v(clk)")
+    cycle = vector(vectors, "v(cycle)")
+    if len(clk) != len(cycle):
+        raise LevelError("v(clk) and v(cycle) differ in length")
+    if numpy.any(numpy.diff(cycle) < 0):
+        raise LevelError("v(cycle) is not monotonic")
+
+    number = numpy.floor(cycle).astype(int)
+    evaluating = clk >= vdd / 2
+    cycles = []
+    for index in sorted(set(number[number >= 0].tolist())):
+        whole = numpy.flatnonzero(number == index)
+        half = whole[evaluating[whole]]
+        if len(half) == 0:
+            continue
+        if evaluating[whole[0]] or evaluating[whole[-1]]:
+            raise LevelError(f"measured cycle {index} is incomplete")
+        if numpy.any(numpy.diff(half) != 1):
+            raise LevelError(f"clk crosses vdd/2 more than twice in cycle {index}")
+        cycles.append((index, whole, half))
+
+    if not cycles:
+        raise LevelError("no complete measured cycle in the raw file")
+    if [index for index, _, _ in cycles] != list(range(len(cycles))):
+        raise LevelError("measured cycles are not contiguous")
+    return cycles
+
+
+def data_bits(vectors, cycles):
+    data = vector(vectors, "v(d)")
+    bits = []
+    for index, _, half in cycles:
+        values = data[half]
+        if numpy.all(numpy.abs(values) < 1e-3):
+            bits.append(0)
+        elif numpy.all(numpy.abs(values - 1) < 1e-3):
+            bits.append(1)
+        else:
+            raise LevelError(f"v(d) is not a steady 0 or 1 in cycle {index}")
+
+    pairs = set(zip(bits, bits[1:]))
+    missing = {(0, 0), (0, 1), (1, 0), (1, 1)} - pairs
+    if missing:
+        names = ", ".join(f"{a}{b}" for a, b in sorted(missing))
+        raise LevelError(f"the measured data pattern lacks the transitions {names}")
+    return bits
+
+
+def stage_levels(vectors, stages=STAGES):
+    """Levels of every stage as a list of dicts, stage 1 first, and vdd."""
+    vdd = supply(vectors)
+    cycles = measured_cycles(vectors, vdd)
+    bits = data_bits(vectors, cycles)
+
+    levels = []
+    for stage in range(1, stages + 1):
+        true = vector(vectors, f"v(a{stage + 1})")
+        complement = vector(vectors, f"v(an{stage + 1})")
+        high0 = peak0 = -numpy.inf
+        low1 = numpy.inf
+        for (_, whole, half), bit in zip(cycles, bits):
+            one, zero = (true, complement) if bit else (complement, true)
+            high0 = max(high0, float(numpy.max(zero[half])))
+            peak0 = max(peak0, float(numpy.max(zero[whole])))
+            low1 = min(low1, float(numpy.max(one[half])))
+        levels.append({"high0": high0, "peak0": peak0, "low1": low1})
+    return levels, vdd
+
+
+def failing_depth(levels, vdd, zero="high0"):
+    for stage, level in enumerate(levels, start=1):
+        if (level[zero] >= vdd / 2 or level["low1"] <= vdd / 2
+                or level[zero] >= level["low1"]):
+            return stage
+    return len(levels) + 1
+
+
+def report(levels, vdd):
+    lines = []
+    for stage, level in enumerate(levels, start=1):
+        lines.append(f"high0_{stage} = {level['high0']:.4f}")
+        lines.append(f"peak0_{stage} = {level['peak0']:.4f}")
+        lines.append(f"low1_{stage} = {level['low1']:.4f}")
+    lines.append(f"depth = {failing_depth(levels, vdd)}")
+    return "\n".join(lines)
+
+
+def raw_path(arguments):
+    if len(arguments) > 1:
+        raise LevelError("usage: chain_pcd.py [RAW_FILE]")
+    if arguments:
+        return arguments[0]
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise LevelError("no raw file given and SIGNOFF_DIR is not set")
+    return os.path.join(folder, RAW_NAME)
+
+
+def main(arguments):
+    try:
+        levels, vdd = stage_levels(read_raw(raw_path(arguments)))
+    except LevelError as error:
+        print(f"chain_pcd: {error}", file=sys.stderr)
+        return 2
+    print(report(levels, vdd))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
