@@ -1,6 +1,6 @@
 # vireo-carry
 
-vireo-carry is a cell library for IHP SG13G2 at 1.2 V. It holds power-clocked DCVSL cells after the power-clocked DCVSL paper, the interface cell that turns their clocked outputs into static levels, a static CMOS full adder as the baseline, and later the 2PASCL cells. The library exists to answer one question with measured figures: does an AC power-clocked full adder draw less energy per operation than static CMOS at 1.2 V once layout parasitics are in? Every cell is drawn by the project in Magic with the kit's device generators, extracted, and signed off.
+vireo-carry is a cell library for IHP SG13G2 at 1.2 V. It holds power-clocked DCVSL cells after the power-clocked DCVSL paper, the interface cell that turns their clocked outputs into static levels, a static CMOS full adder as the baseline, and later the 2PASCL cells. The library exists to answer one question with measured figures: does an AC power-clocked full adder draw less energy per operation than static CMOS at 1.2 V once layout parasitics are in? Every cell is drawn by the project in Magic with the kit's tech file, extracted, and signed off. pcd_buf paints its transistors directly rather than through the kit's device generators, so that both halves of the cell mirror exactly.
 
 ## Set-up
 
@@ -50,7 +50,7 @@ The cell template is spec/template.toml: 3.78 um rows on CoreSite (0.48 um), rai
 | benches/ | SPICE benches and their post-processing |
 | lef/ | committed LEF views, copied from build/lef by `make views` |
 | signoff/ | vireo.toml, the locked limits and pending |
-| tests/ | unit tests, cases/ (inputs written here), fixtures/, faults/ (planted patches) |
-| doc/ | design_review.rst, chain_study.rst, datasheets |
+| tests/ | unit tests, cases/ (inputs written here), faults/ (planted patches) |
+| doc/ | design_review.rst, chain_study.rst |
 
 Everything generated goes into build/, which is never committed. `make views` refreshes the committed LEF after a layout change, and CI never runs it.
