@@ -23,8 +23,15 @@ proc pcd_buf::box {layer x1 y1 x2 y2} {
     rect $layer [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
 }
 
-# everything that the two halves share, mirrored for the complement
-proc pcd_buf::half {} {
+proc pcd_buf::pinbox {name index x1 y1 x2 y2 class} {
+    set a [x $x1]
+    set b [x $x2]
+    pin $name $index m1 [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2 $class signal
+}
+
+# everything that the two halves share, mirrored for the complement,
+# with the names and port indices of that half's input and output
+proc pcd_buf::half {input input_index output output_index} {
     # diffusion: MNP and MPA on clkb at 0.33, drains P at 0.84
     box ndiff 0.18 0.48 0.99 0.98
     box pdiff 0.18 2.10 0.99 3.30
@@ -44,6 +51,7 @@ proc pcd_buf::half {} {
     foreach column {0.33 0.84 1.86 2.37} {
         box m1 [expr {$column - 0.08}] 0.43 [expr {$column + 0.08}] 3.35
     }
+    pinbox $output $output_index 2.29 0.43 2.45 3.35 output
     via1 [x 0.33] [::template::track CLKB] x
     via1 [x 1.86] [::template::track CLK]
 
@@ -63,6 +71,7 @@ proc pcd_buf::half {} {
     box poly 1.285 1.90 1.415 2.75
     polycontact [x 1.35] 2.60
     box m1 1.27 1.63 1.52 3.38
+    pinbox $input $input_index 1.27 1.63 1.52 3.38 input
 }
 
 proc pcd_buf::draw {} {
@@ -70,7 +79,9 @@ proc pcd_buf::draw {} {
     variable mirror
     frame $width {3 4} 7
 
-    foreach mirror {0 1} { half }
+    foreach mirror {0 1} input {A A_N} output {Y Y_N} {
+        half $input [expr {$mirror + 1}] $output [expr {$mirror + 5}]
+    }
     set mirror 0
 
     # P and P_N leave their straps on the upper track and land on the lower one
@@ -104,9 +115,4 @@ proc pcd_buf::draw {} {
     rect poly 2.73 2.45 3.71 2.58
     polycontact 2.88 2.52 x
     rect m1 2.29 2.44 3.01 2.60
-
-    pin A 1 m1 1.27 1.63 1.52 3.38 input signal
-    pin A_N 2 m1 4.24 1.63 4.49 3.38 input signal
-    pin Y 5 m1 2.29 0.43 2.45 3.35 output signal
-    pin Y_N 6 m1 3.31 0.43 3.47 3.35 output signal
 }
