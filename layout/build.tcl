@@ -41,7 +41,7 @@ if {[catch {
 
     file mkdir $build/gds $build/lef
     gds write $build/gds/$cell.gds
-    lef write $build/lef/$cell.lef
+    lef write $build/lef/$cell.lef -pinonly
 } message]} { fail "$message $::errorInfo" }
 puts "layout: $cell written"
 quit -noprompt

@@ -1,16 +1,25 @@
-# pcd_buf: true half on the left, complement half mirrored on the right
-# columns of the left half, outside in: clkb 0.33 | MNP, MPA gates 0.585 | P 0.84 |
-# free 1.35 | clk 1.86 | MNY, MPY gates 2.115 | Y 2.37 | centre 2.88
-# nmos row: MNP 0.48..0.98, MNY 0.48..1.43; pmos row: MPA 2.10..3.30, MPY 2.80..3.30
+# columns of the left half, outside in: clk 0.42 | MPYN, MNYN gates 0.705 | Y_N 0.99 |
+# A pin 1.92 | P 2.37 | MPA, MNP gates 2.625 | clkb 2.88 at the centre, shared by both halves.
+# the right half is the mirror image with A_N, Y and P_N.
 # ports: A A_N CLK CLKB Y Y_N VDD VSS
 
 namespace eval pcd_buf {
     namespace path ::template
     variable width 5.76
     variable mirror 0
+
+    # device widths in um: MPA, MNP, MNY, MPY and their complements
+    variable wpa 1.2
+    variable wnp 0.3
+    variable wny 0.4
+    variable wpy 0.15
+
+    # bottoms of the device rows
+    variable outer_n 0.48
+    variable inner_n 0.71
+    variable row_p 2.10
 }
 
-# x of the current half
 proc pcd_buf::x {value} {
     variable width
     variable mirror
@@ -29,90 +38,108 @@ proc pcd_buf::pinbox {name index x1 y1 x2 y2 class} {
     pin $name $index m1 [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2 $class signal
 }
 
-# everything that the two halves share, mirrored for the complement,
-# with the names and port indices of that half's input and output
+# metal1 bottom and top of a contact column between y1 and y2
+proc pcd_buf::reach {y1 y2} {
+    set count [expr {int(floor(($y2 - $y1 - 0.14 + 0.18) / 0.34 + 1e-6))}]
+    set span [expr {$count * 0.16 + ($count - 1) * 0.18}]
+    set bottom [expr {round(($y1 + $y2 - $span) * 100.0) / 200.0}]
+    return [list [expr {$bottom - 0.05}] [expr {$bottom + $span + 0.05}]]
+}
+
+# the devices, straps and input of one half, mirrored for the complement
 proc pcd_buf::half {input input_index output output_index} {
-    # diffusion: MNP and MPA on clkb at 0.33, drains P at 0.84
-    box ndiff 0.18 0.48 0.99 0.98
-    box pdiff 0.18 2.10 0.99 3.30
-    foreach column {0.33 0.84} {
-        contacts ndc [x $column] 0.48 0.98
-        contacts pdc [x $column] 2.10 3.30
+    variable wpa
+    variable wnp
+    variable wny
+    variable wpy
+    variable outer_n
+    variable inner_n
+    variable row_p
+
+    set outer_top [expr {$outer_n + $wny}]
+    set inner_top [expr {$inner_n + $wnp}]
+    set output_top [expr {$row_p + $wpy}]
+    set input_top [expr {$row_p + $wpa}]
+
+    # MNYN and MPYN between clk and the output; a channel narrower than a
+    # contact gets wider diffusion under its source and drain
+    box ndiff 0.27 $outer_n 1.14 $outer_top
+    box pdiff 0.27 $row_p 1.14 $output_top
+    set pad_top [expr {max($output_top, $row_p + 0.30)}]
+    box pdiff 0.27 $row_p 0.57 $pad_top
+    box pdiff 0.84 $row_p 1.14 $pad_top
+    foreach column {0.42 0.99} {
+        contacts ndc [x $column] $outer_n $outer_top
+        contacts pdc [x $column] $row_p $pad_top
     }
-    # MNY and MPY on clk at 1.86, drains Y at 2.37
-    box ndiff 1.71 0.48 2.52 1.43
-    box pdiff 1.71 2.80 2.52 3.30
-    foreach column {1.86 2.37} {
-        contacts ndc [x $column] 0.48 1.43
-        contacts pdc [x $column] 2.80 3.30
+
+    # MNP and MPA between the base-1 node and clkb
+    box ndiff 2.22 $inner_n 2.88 $inner_top
+    box pdiff 2.22 $row_p 2.88 $input_top
+    foreach column {2.37 2.88} {
+        contacts ndc [x $column] $inner_n $inner_top
+        contacts pdc [x $column] $row_p $input_top
     }
 
-    # straps: clkb, P, clk, Y
-    foreach column {0.33 0.84 1.86 2.37} {
-        box m1 [expr {$column - 0.08}] 0.43 [expr {$column + 0.08}] 3.35
-    }
-    pinbox $output $output_index 2.29 0.43 2.45 3.35 output
-    via1 [x 0.33] [::template::track CLKB] x
-    via1 [x 1.86] [::template::track CLK]
+    # clk strap from the n row to its track
+    set low [lindex [reach $outer_n $outer_top] 0]
+    box m1 0.34 $low 0.50 [::template::track CLK]
+    via1 [x 0.42] [::template::track CLK]
 
-    # MNP gate, brought under the P strap to the free column (cross-coupled input)
-    box poly 0.52 0.30 0.65 1.18
-    box poly 0.52 1.05 1.35 1.18
-    polycontact [x 1.35] 1.10
+    # output strap, the pin only where it runs between the clock bands
+    lassign [reach $row_p $pad_top] - high
+    box m1 0.91 $low 1.07 $high
+    pinbox $output $output_index 0.91 1.15 1.07 $high output
 
-    # MNY gate, joined to the P strap
-    box poly 2.05 0.30 2.18 1.63
-    box poly 0.84 1.50 2.18 1.63
-    polycontact [x 0.84] 1.55
+    # base-1 node strap
+    set low [lindex [reach $inner_n $inner_top] 0]
+    set high [lindex [reach $row_p $input_top] 1]
+    box m1 2.29 $low 2.45 $high
 
-    # MPA gate, brought out to the input pin in the free column
-    box poly 0.52 1.90 0.65 3.48
-    box poly 0.52 1.90 1.415 2.03
-    box poly 1.285 1.90 1.415 2.75
-    polycontact [x 1.35] 2.60
-    box m1 1.27 1.63 1.52 3.38
-    pinbox $input $input_index 1.27 1.63 1.52 3.38 input
+    # clkb strap at the centre
+    box m1 2.80 $low 2.96 $high
+
+    # input gates of MPYN and MPA, joined under the p row
+    box poly 0.64 1.88 0.77 [expr {$output_top + 0.18}]
+    box poly 2.56 1.88 2.69 [expr {$input_top + 0.18}]
+    box poly 0.64 1.88 2.69 2.01
+    polycontact [x 1.75] 2.03 x
+    box m1 1.84 1.86 2.00 2.60
+    pinbox $input $input_index 1.84 1.86 2.00 2.60 input
 }
 
 proc pcd_buf::draw {} {
     variable width
     variable mirror
+    variable wnp
+    variable wny
+    variable outer_n
+    variable inner_n
     frame $width {3 4} 7
 
-    foreach mirror {0 1} input {A A_N} output {Y Y_N} {
-        half $input [expr {$mirror + 1}] $output [expr {$mirror + 5}]
+    foreach mirror {0 1} input {A A_N} output {Y_N Y} {
+        half $input [expr {$mirror + 1}] $output [expr {6 - $mirror}]
     }
     set mirror 0
+    via1 2.88 [::template::track CLKB]
 
-    # P and P_N leave their straps on the upper track and land on the lower one
-    # at the other half's free column. P crosses over P_N in metal3 at the
-    # centre, and its stubs at both ends balance its coupling to clk and clkb
-    # against P_N's, which a chain of cells turns into an offset.
-    set upper 2.53
-    set lower 1.30
-    via1 0.84 $upper
-    wire2 $upper 0.33 2.37
-    via2 2.37 $upper
-    rect m3 2.27 1.815 2.47 2.635
-    rect m3 2.27 1.815 3.49 2.015
-    rect m3 3.29 1.195 3.49 2.015
-    via2 3.39 $lower
-    wire2 $lower 3.39 4.70
-    via1 4.41 $lower
+    set outer_end [expr {$outer_n + $wny + 0.18}]
+    set inner_end [expr {$inner_n + $wnp + 0.18}]
 
-    via1 4.92 $upper
-    wire2 $upper 2.88 4.92
-    rect m2 2.78 1.20 2.98 2.63
-    wire2 $lower 1.35 2.88
-    via1 1.35 $lower
+    # P_N reaches MNYN and MNP, dipping away from the A line between them,
+    # and crosses to its strap over the top of MNPN's gate
+    rect poly 0.64 [expr {$outer_n - 0.18}] 0.77 1.63
+    rect poly 0.64 1.50 1.34 1.63
+    rect poly 1.21 1.28 1.34 1.63
+    rect poly 1.21 1.28 2.69 1.41
+    rect poly 2.56 [expr {$inner_n - 0.18}] 2.69 1.70
+    rect poly 2.56 1.57 3.68 1.70
+    polycontact 3.53 1.55
 
-    # MPY and MPYN gates cross at the centre: Y_N in poly to its strap,
-    # Y in poly to a contact in the centre column and metal1 to its strap
-    rect poly 2.05 2.06 2.18 3.48
-    rect poly 2.05 2.06 3.54 2.19
-    polycontact 3.39 2.11
-    rect poly 3.58 2.45 3.71 3.48
-    rect poly 2.73 2.45 3.71 2.58
-    polycontact 2.88 2.52 x
-    rect m1 2.29 2.44 3.01 2.60
+    # P reaches MNPN and MNY under the foot of MNP's gate
+    rect poly 3.07 0.22 3.20 $inner_end
+    rect poly 4.99 0.22 5.12 $outer_end
+    rect poly 2.05 0.22 5.12 0.35
+    polycontact 2.20 0.48 x
+    rect m1 2.29 0.40 2.45 1.00
 }

@@ -426,6 +426,10 @@ def check_clock(report, t, gds, macro, width, clocked):
             if not (lef ^ db.Region(track)).is_empty():
                 drawn = ", ".join(where(p.bbox()) for p in lef.each()) or "nothing"
                 problems.append(f"LEF pin {name} {t.clock_layer} is {drawn}, expected {where(track)}")
+            others = sorted(layer for layer in pin.shapes if layer != t.clock_layer)
+            if others:
+                problems.append(f"LEF pin {name} has {', '.join(others)} shapes, "
+                                f"but a clock pin is its {t.clock_layer} track alone")
         report.item(f"clock {name}", problems, where(track))
 
 

@@ -17,8 +17,8 @@ DEVICES = {
     "XMNPN": ("P_N", "P", "CLKB", "VSS", "sg13_lv_nmos"),
     "XMNY": ("Y", "P", "CLK", "VSS", "sg13_lv_nmos"),
     "XMNYN": ("Y_N", "P_N", "CLK", "VSS", "sg13_lv_nmos"),
-    "XMPY": ("Y", "Y_N", "CLK", "VDD", "sg13_lv_pmos"),
-    "XMPYN": ("Y_N", "Y", "CLK", "VDD", "sg13_lv_pmos"),
+    "XMPY": ("Y", "A_N", "CLK", "VDD", "sg13_lv_pmos"),
+    "XMPYN": ("Y_N", "A", "CLK", "VDD", "sg13_lv_pmos"),
 }
 
 

@@ -25,6 +25,7 @@ FAILING = {
     "lef_track_off": ({"clock CLK"}, "LEF pin CLK Metal2 is x 120..1795"),
     "clk_only": ({"clock CLKB"}, "LEF has no pin CLKB"),
     "clkb_only": ({"clock CLK"}, "LEF has no pin CLK"),
+    "clock_pin_strap": ({"clock CLKB"}, "LEF pin CLKB has Metal1 shapes"),
     "stray_in_band_gds": ({"bands CLKB"}, "GDS Metal2 at x 480..1440 y 1145..1150"),
     "stray_in_band_obs": ({"bands CLKB"}, "LEF OBS Metal2 at x 480..1440 y 1145..1150"),
     "stray_in_band_pin": ({"bands CLK"}, "LEF pin A Metal2 at x 480..1440 y 2630..2635"),

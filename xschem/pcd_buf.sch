@@ -28,7 +28,7 @@ N 280 70 320 70 {lab=CLKB}
 N 280 -70 280 -40 {lab=P_N}
 N 280 -40 280 -10 {lab=P_N}
 N 280 -40 320 -40 {lab=P_N}
-N 540 -100 500 -100 {lab=Y_N}
+N 540 -100 500 -100 {lab=A_N}
 N 580 -100 620 -100 {lab=VDD}
 N 580 -130 580 -150 {lab=CLK}
 N 580 -150 620 -150 {lab=CLK}
@@ -39,7 +39,7 @@ N 580 70 620 70 {lab=CLK}
 N 580 -70 580 -40 {lab=Y}
 N 580 -40 580 -10 {lab=Y}
 N 580 -40 620 -40 {lab=Y}
-N 800 -100 760 -100 {lab=Y}
+N 800 -100 760 -100 {lab=A}
 N 840 -100 880 -100 {lab=VDD}
 N 840 -130 840 -150 {lab=CLK}
 N 840 -150 880 -150 {lab=CLK}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 60 -100 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 60 -150 0 1 {name=l3 sig_type=std_logic lab=CLKB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=MNP
 l=0.13u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 320 -100 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 -150 0 1 {name=l10 sig_type=std_logic lab=CLKB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 20 0 0 {name=MNPN
 l=0.13u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -98,18 +98,18 @@ C {devices/lab_pin.sym} 320 70 0 1 {name=l13 sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} 320 -40 0 1 {name=l14 sig_type=std_logic lab=P_N}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -100 0 0 {name=MPY
 l=0.13u
-w=0.5u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 -100 0 0 {name=l15 sig_type=std_logic lab=Y_N}
+C {devices/lab_pin.sym} 500 -100 0 0 {name=l15 sig_type=std_logic lab=A_N}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 -150 0 1 {name=l17 sig_type=std_logic lab=CLK}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 20 0 0 {name=MNY
 l=0.13u
-w=0.95u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -121,18 +121,18 @@ C {devices/lab_pin.sym} 620 70 0 1 {name=l20 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 620 -40 0 1 {name=l21 sig_type=std_logic lab=Y}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -100 0 0 {name=MPYN
 l=0.13u
-w=0.5u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 760 -100 0 0 {name=l22 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 760 -100 0 0 {name=l22 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 880 -100 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 880 -150 0 1 {name=l24 sig_type=std_logic lab=CLK}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 20 0 0 {name=MNYN
 l=0.13u
-w=0.95u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -14,7 +14,7 @@ UNCLOCKED = {"unclocked", "unclocked_stray_in_band", "unclocked_track"}
 VARIANTS = [
     "clocked", "clocked_rects_reversed", "coarse_dbu", "unclocked",
     "track_off_y", "track_narrow", "track_end_past_inset", "lef_track_off",
-    "clk_only", "clkb_only",
+    "clk_only", "clkb_only", "clock_pin_strap",
     "stray_in_band_gds", "stray_in_band_obs", "stray_in_band_pin",
     "unclocked_stray_in_band", "unclocked_track",
     "pin_off_grid", "pin_at_cell_edge", "pin_at_right_edge", "pin_in_lower_band", "pin_in_upper_band",
@@ -111,6 +111,10 @@ def geometry(template, variant):
             middle = (lef_track.left + lef_track.right) // 2
             pins[name] = ("CLOCK", [("Metal2", edges(lef_track, right=middle - lef_track.right)),
                                     ("Metal2", edges(lef_track, left=middle - lef_track.left))])
+            if variant == "clock_pin_strap" and name == "CLKB":
+                strap = db.Box(200, y - 100, 360, y + 100)
+                gds.append(("metal1", strap))
+                pins[name][1].append(("Metal1", strap))
 
     # metal2 routes touching each band edge
     shift = -STEP if variant in ("stray_in_band_gds", "unclocked_stray_in_band") else 0
