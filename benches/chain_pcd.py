@@ -6,14 +6,15 @@ should be 1 (a when d is 1, an when d is 0), and the other rail should be 0.
 high0 is taken over the evaluation half-cycles (clk at or above vdd/2) and
 peak0 over the whole cycles, because the 0 rail of a deep stage peaks while
 clk is still rising. The failing depth is judged on high0 unless told otherwise.
+The measured stages are those whose outputs the raw file holds, a2/an2 onwards.
 """
 
 import os
+import re
 import sys
 
 import numpy
 
-STAGES = 8
 RAW_NAME = "chain_pcd.raw"
 
 
@@ -139,8 +140,36 @@ def data_bits(vectors, cycles):
     return bits
 
 
-def stage_levels(vectors, stages=STAGES):
-    """Levels of every stage as a list of dicts, stage 1 first, and vdd."""
+def stage_count(vectors):
+    """Measured stages in the raw file: stage k drives a(k + 1) and an(k + 1)."""
+    numbers = {}
+    for name in vectors:
+        found = re.fullmatch(r"v\((an?)(\d+)\)", name)
+        if found:
+            numbers.setdefault(found.group(1), set()).add(int(found.group(2)))
+    true, complement = numbers.get("a", set()), numbers.get("an", set())
+    if true != complement:
+        odd = sorted(true ^ complement)
+        raise LevelError(f"the raw file holds one rail only of stage outputs {odd}")
+    if 2 not in true:
+        raise LevelError("the raw file holds no stage output, v(a2) and v(an2) are missing")
+    stages = max(true) - 1
+    gaps = sorted(set(range(2, stages + 2)) - true)
+    if gaps:
+        raise LevelError(f"the raw file lacks the stage outputs {gaps} below a{stages + 1}")
+    return stages
+
+
+def stage_levels(vectors, stages=None):
+    """Levels of every stage as a list of dicts, stage 1 first, and vdd.
+
+    Each dict also holds zero, the greatest value of the 0 rail in each
+    measured evaluation half-cycle, first cycle first.
+    """
+    if stages is None:
+        stages = stage_count(vectors)
+    if stages < 1:
+        raise LevelError(f"{stages} stages asked for, at least one is needed")
     vdd = supply(vectors)
     cycles = measured_cycles(vectors, vdd)
     bits = data_bits(vectors, cycles)
@@ -149,15 +178,42 @@ def stage_levels(vectors, stages=STAGES):
     for stage in range(1, stages + 1):
         true = vector(vectors, f"v(a{stage + 1})")
         complement = vector(vectors, f"v(an{stage + 1})")
-        high0 = peak0 = -numpy.inf
+        peak0 = -numpy.inf
         low1 = numpy.inf
+        zeros = []
         for (_, whole, half), bit in zip(cycles, bits):
             one, zero = (true, complement) if bit else (complement, true)
-            high0 = max(high0, float(numpy.max(zero[half])))
+            zeros.append(float(numpy.max(zero[half])))
             peak0 = max(peak0, float(numpy.max(zero[whole])))
             low1 = min(low1, float(numpy.max(one[half])))
-        levels.append({"high0": high0, "peak0": peak0, "low1": low1})
+        levels.append({"high0": max(zeros), "peak0": peak0, "low1": low1, "zero": zeros})
     return levels, vdd
+
+
+def integral(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    points = numpy.concatenate(([start], time[inside], [stop]))
+    samples = numpy.concatenate(([numpy.interp(start, time, values)], values[inside],
+                                 [numpy.interp(stop, time, values)]))
+    return float(numpy.sum(numpy.diff(points) * (samples[1:] + samples[:-1]) / 2))
+
+
+def clock_energy(vectors):
+    """Net energy per measured cycle that bclk and bclkb deliver, in joules.
+
+    An ngspice source's current is positive into its + node, so the energy a
+    source delivers is the integral of -v*i.
+    """
+    time = vector(vectors, "time")
+    cycle = vector(vectors, "v(cycle)")
+    power = -(vector(vectors, "v(clk)") * vector(vectors, "i(bclk)")
+              + vector(vectors, "v(clkb)") * vector(vectors, "i(bclkb)"))
+    vdd = supply(vectors)
+    count = len(measured_cycles(vectors, vdd))
+    if numpy.any(numpy.diff(time) <= 0):
+        raise LevelError("time is not strictly increasing")
+    start, stop = numpy.interp([0, count], cycle, time)
+    return integral(time, power, start, stop) / count
 
 
 def failing_depth(levels, vdd, zero="high0"):
@@ -178,20 +234,31 @@ def report(levels, vdd):
     return "\n".join(lines)
 
 
-def raw_path(arguments):
-    if len(arguments) > 1:
-        raise LevelError("usage: chain_pcd.py [RAW_FILE]")
+USAGE = "usage: chain_pcd.py [--stages N] [RAW_FILE]"
+
+
+def parse(arguments):
+    arguments = list(arguments)
+    stages = None
+    if arguments and arguments[0] == "--stages":
+        if len(arguments) < 2 or not re.fullmatch(r"[1-9]\d*", arguments[1]):
+            raise LevelError(USAGE)
+        stages = int(arguments[1])
+        arguments = arguments[2:]
+    if len(arguments) > 1 or any(argument.startswith("-") for argument in arguments):
+        raise LevelError(USAGE)
     if arguments:
-        return arguments[0]
+        return arguments[0], stages
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise LevelError("no raw file given and SIGNOFF_DIR is not set")
-    return os.path.join(folder, RAW_NAME)
+    return os.path.join(folder, RAW_NAME), stages
 
 
 def main(arguments):
     try:
-        levels, vdd = stage_levels(read_raw(raw_path(arguments)))
+        path, stages = parse(arguments)
+        levels, vdd = stage_levels(read_raw(path), stages)
     except LevelError as error:
         print(f"chain_pcd: {error}", file=sys.stderr)
         return 2

@@ -1,4 +1,4 @@
-pcd_buf chain, levels after each of eight stages
+pcd_buf chain, levels after each of eight stages, each loaded by a further pcd_buf
 * models, temperature, vdd and the pcd_buf cell are supplied by the sign-off tool.
 * benches/chain_pcd.py reads chain_pcd.raw from the run folder and prints the levels.
 
@@ -27,7 +27,7 @@ vdata d 0 pwl(0 0 {0.999/freq} 0 {1/freq} 1 {1.999/freq} 1 {2/freq} 0
 ba a1 0 v = v(d)*v(clk)
 ban an1 0 v = (1-v(d))*v(clk)
 
-* chain
+* measured stages
 xs1 a1 an1 clk clkb a2 an2 vdd vss pcd_buf
 xs2 a2 an2 clk clkb a3 an3 vdd vss pcd_buf
 xs3 a3 an3 clk clkb a4 an4 vdd vss pcd_buf
@@ -37,9 +37,11 @@ xs6 a6 an6 clk clkb a7 an7 vdd vss pcd_buf
 xs7 a7 an7 clk clkb a8 an8 vdd vss pcd_buf
 xs8 a8 an8 clk clkb a9 an9 vdd vss pcd_buf
 
-* last stage load
-cload a9 vss 2f
-cloadn an9 vss 2f
+* load of stage 8, its own outputs left open
+xs9 a9 an9 clk clkb a10 an10 vdd vss pcd_buf
+
+* 0 rail after stage 1 in the evaluation half of measured cycle 2, where d = 1
+.meas tran high0_1_cycle2 max v(an2) from={(settle+2.25)/freq} to={(settle+2.75)/freq}
 
 .tran {1/(400*freq)} {(settle+cycles)/freq} 0 {1/(400*freq)}
 
@@ -47,7 +49,7 @@ cloadn an9 vss 2f
 set num_threads=1
 set filetype=binary
 run
-write chain_pcd.raw v(vdd) v(clk) v(cycle) v(d) v(a1) v(an1) v(a2) v(an2) v(a3) v(an3) v(a4) v(an4) v(a5) v(an5) v(a6) v(an6) v(a7) v(an7) v(a8) v(an8) v(a9) v(an9)
+write chain_pcd.raw v(vdd) v(clk) v(clkb) i(bclk) i(bclkb) v(cycle) v(d) v(a1) v(an1) v(a2) v(an2) v(a3) v(an3) v(a4) v(an4) v(a5) v(an5) v(a6) v(an6) v(a7) v(an7) v(a8) v(an8) v(a9) v(an9)
 .endc
 
 .end
