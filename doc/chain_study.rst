@@ -1,28 +1,31 @@
 pcd_buf chain study
 ===================
 
-The degraded levels of pcd_buf limit how many pcd stages can be cascaded, so
-the device widths of the cell were chosen on a chain of eight pcd_buf stages.
-The topology is the one of the power-clocked DCVSL paper, figure 6(a), with
-its eight devices and nothing added. Only the widths were varied, in pairs of
-true and complement devices, at L = 0.13 µm.
+pcd_buf is the buffer of the power-clocked DCVSL paper. A p-logic stage on
+clkb (MPA, MPAN and the cross-coupled MNP, MNPN) turns the base-0 inputs into
+the base-1 nodes P and P_N. An n-logic stage on clk drives the outputs. Each
+output is a transmission gate from clk, as the conversion rule of the paper's
+section 3 gives it: MNY is gated by P and MPY by A_N, and MNYN by P_N and MPYN
+by A. The paper's figure 6(a) gates MPY by Y_N and MPYN by Y instead, a
+cross-coupled pMOS pair, and is kept in the study as the reference form
+(fig6a). The transmission-gate form (tgate) is the cell.
 
-Every figure up to the section "After extraction" is a schematic-level
-figure. The cells carry no layout parasitics, the power clocks and the first
-stage's inputs are ideal sources, and the only load beyond the next stage is
-2 fF on each output of the last stage. The last section runs the same bench
-on the netlist that Magic extracts from the drawn cell. The chain under the
-sign-off tool, at both corners with mismatch, is a later step.
+The 0 rail of each output floats for part of the evaluation half-cycle, and
+every stage passes its raised 0 to the next. The depth at which a chain of
+cells loses its data is therefore the figure that decides the stage form, the
+device widths and the drawing.
 
 Bench
 -----
 
-The bench is benches/chain_pcd.sp. Stage k drives stage k + 1, and the first
-stage is fed an ideal base-0 pair (A = d·clk, A_N = (1 − d)·clk). The data
-bit d follows a fixed pattern and changes only at clk minima. The measured
-cycles see 0 0 1 1 0 1 0 1, which holds both values and every transition.
-Two settling cycles precede the eight measured cycles. The deck writes
-chain_pcd.raw, and benches/chain_pcd.py reads it and prints the levels.
+benches/chain_pcd.sp is a chain of nine cells. Stages 1 to 8 are measured
+and the ninth cell is only the load of stage 8, so every measured stage drives
+a further pcd_buf. benches/chain_pcd4.sp is the same chain with four cells and
+three measured stages, for the mismatch runs. The first stage is fed an ideal
+base-0 pair (A = d·clk, A_N = (1 − d)·clk). The data bit d changes only at clk
+minima, and the eight measured cycles after two settling cycles see
+0 0 1 1 0 1 0 1, which holds both values and every transition. Each deck
+writes chain_pcd.raw, and benches/chain_pcd.py reads it.
 
 In each measured cycle, d selects the rail of every stage that should be 1,
 and the other rail should be 0. The evaluation half-cycle is the part of the
@@ -34,220 +37,289 @@ figure   definition
 high0_k  greatest value of the 0 rail after stage k over the evaluation half-cycles
 peak0_k  greatest value of the 0 rail after stage k over the whole cycles
 low1_k   least peak of the 1 rail after stage k over the evaluation half-cycles
-depth    first stage with high0 ≥ vdd/2, low1 ≤ vdd/2 or high0 ≥ low1, else 9
+depth    first stage with high0 ≥ vdd/2, low1 ≤ vdd/2 or high0 ≥ low1, else stages + 1
+lost     a mismatch sample whose depth lies within its measured stages
+fJ       net energy per cycle that clk and clkb deliver to the nine-cell chain
 =======  ===========================================================================
 
-peak0 is reported beside high0 because the 0 rail of a deep stage, and of
-every stage at the chosen sizes, peaks while clk is still rising and is then
-pulled partly back before the evaluation half-cycle. The peak depth applies
-the depth rule to peak0 in place of high0.
+A depth of 9 on the eight-stage chain means that every stage kept its data.
+The peak depth applies the same rule to peak0.
+
+Conditions
+----------
+
+Every nominal run is made at each clock frequency of 1, 5, 50 and 200 MHz.
+
+=============  =======  ======  ===========  ==========================
+name           process  vdd     temperature  runs
+=============  =======  ======  ===========  ==========================
+tt_1p20V_25C   tt       1.2 V   25 °C        nominal, 30 mismatch seeds
+ss_1p08V_125C  ss       1.08 V  125 °C       nominal, 30 mismatch seeds
+fs_1p20V_25C   fs       1.2 V   25 °C        nominal
+fs_1p08V_125C  fs       1.08 V  125 °C       nominal
+sf_1p20V_25C   sf       1.2 V   25 °C        nominal
+sf_1p08V_125C  sf       1.08 V  125 °C       nominal
+=============  =======  ======  ===========  ==========================
+
+Mismatch uses the kit's sections mos_tt_mismatch and mos_ss_mismatch, which
+give every device its own values. The seed is set by ``.option seed=N`` with
+N from 1 to 30, and a seed repeats exactly.
 
 Runs
 ----
 
-The schematic tables below are transcribed from the output of one command,
-run from the repository root with PDK_ROOT set to the kit's installation::
+Every table below was printed by benches/chain_study.py, run from the
+repository root with PDK_ROOT set, on 2026-12-22. The driver writes the
+schematic cell at given widths, or takes the pcd_buf subcircuit of a
+netlist, wraps a chain deck around it and runs ngspice with one thread per
+run in worker folders under build/study/.
 
-    python3 benches/chain_study.py
+=============================================================  =====  ==================
+part                                                           runs   wall time, 4 workers
+=============================================================  =====  ==================
+width search, slow corner                                      432    8 min 22 s
+screen of the 12 best sets, every nominal condition            288    5 min 43 s
+chosen widths, nominal                                         24     37 s
+both forms, nominal (``--parts forms,mismatch``)               48     1 min 7 s
+chosen widths, 30 mismatch seeds                               240    2 min 4 s
+extracted cell, nominal (``--cell``)                           24     41 s
+extracted cell, 30 mismatch seeds                              240    2 min 12 s
+=============================================================  =====  ==================
 
-The driver writes its own parametrised pcd_buf, includes the kit's MOS corner
-library, wraps benches/chain_pcd.sp around them and runs ngspice with one
-thread per run in three worker folders under build/study/. The run of
-2026-12-22 made 808 transient runs in 27 minutes on three cores of a
-shared machine. A single
-size set can be repeated at all four conditions with
-``--sizes wpa,wnp,wny,wpy``, and a drawn cell with ``--cell NETLIST``.
+The schematic parts came from ``chain_study.py`` and ``chain_study.py
+--parts forms,mismatch``, the extracted ones from ``chain_study.py --cell
+build/extracted/pcd_buf.spice``. The first command's own mismatch part was
+stopped, because a run of the third had shared its worker folders, and was
+repeated by the second. The driver now locks its folders. Two studies ran at
+once on the eight cores of the machine, so the times are upper values.
 
-======  =======  ======  ===========
-corner  process  vdd     temperature
-======  =======  ======  ===========
-tt      tt       1.2 V   25 °C
-ss      ss       1.08 V  125 °C
-======  =======  ======  ===========
+Stage form
+----------
 
-Both corners were run with a clock of 50 MHz and of 5 MHz.
+Both forms at the chosen widths (below), schematic level:
 
-Minimum size
-------------
+=============  ======  =====  =======  =====  =====  =======  =====
+\                      fig6a                  tgate
+---------------------  ---------------------  ---------------------
+corner         clk     depth  high0_8  fJ     depth  high0_8  fJ
+=============  ======  =====  =======  =====  =====  =======  =====
+tt_1p20V_25C   1MHz    9      0.572    9.14   9      0.430    5.80
+tt_1p20V_25C   200MHz  8      0.612    27.91  9      0.373    18.76
+ss_1p08V_125C  1MHz    6      0.647    10.11  9      0.410    5.17
+ss_1p08V_125C  5MHz    7      0.589    13.02  9      0.375    7.73
+ss_1p08V_125C  50MHz   8      0.575    20.61  9      0.339    13.30
+ss_1p08V_125C  200MHz  7      0.684    29.33  9      0.334    20.57
+fs_1p20V_25C   200MHz  8      0.605    28.25  9      0.389    21.36
+fs_1p08V_125C  1MHz    5      0.714    9.97   9      0.495    6.08
+fs_1p08V_125C  5MHz    6      0.664    11.96  9      0.453    7.51
+fs_1p08V_125C  50MHz   7      0.650    19.23  9      0.402    12.85
+fs_1p08V_125C  200MHz  6      0.719    28.67  9      0.389    20.37
+sf_1p20V_25C   1MHz    7      1.200    9.59   9      0.382    4.67
+sf_1p20V_25C   200MHz  8      0.659    28.88  9      0.339    16.52
+sf_1p08V_125C  1MHz    3      1.080    10.82  9      0.485    4.56
+sf_1p08V_125C  5MHz    5      0.726    12.41  9      0.391    5.05
+sf_1p08V_125C  50MHz   6      0.711    20.01  9      0.351    9.11
+sf_1p08V_125C  200MHz  6      0.852    30.23  9      0.364    15.69
+=============  ======  =====  =======  =====  =====  =======  =====
 
-The architecture (vireo-carry architecture, section "Known hazard: degraded
-levels") quotes a probe of a minimum-size chain (every W = 0.5 µm) at tt and
-50 MHz. It gave 0.40 V after one stage, 0.65 V after four and about 0.9 V
-after seven, and reported the same figures at 5 MHz and at ss 125 °C. The
-same chain gave the following levels, in volts.
+The rows shown are those where the reference form keeps fewer than eight
+stages, and tt at 1 MHz. The run writes all 24 conditions to
+build/study/forms.rst. The transmission-gate form keeps all eight stages at
+every condition and draws 23 to 59 % less energy from the clocks. The
+reference form loses its data at the third stage at sf, 1.08 V, 125 °C and
+1 MHz.
 
-======  ======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =====  ==========
-corner  clk     high0_1  high0_2  high0_4  high0_7  high0_8  peak0_1  peak0_2  peak0_4  peak0_7  peak0_8  depth  peak depth
-======  ======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =====  ==========
-tt      50 MHz  0.389    0.459    0.629    0.849    0.845    0.403    0.460    0.636    0.860    0.845    4      4
-tt      5 MHz   0.433    0.498    0.647    0.886    0.926    0.445    0.501    0.657    0.931    0.926    4      4
-ss      50 MHz  0.340    0.434    0.636    0.774    0.746    0.359    0.435    0.658    0.802    0.746    4      3
-ss      5 MHz   0.393    0.480    0.670    0.879    0.855    0.411    0.486    0.694    0.879    0.855    3      3
-======  ======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =====  ==========
-
-At tt and 50 MHz the quoted figures are reproduced within 0.05 V (0.40, 0.64
-and 0.86 V by peak0). The claim that 5 MHz and ss give the same figures is
-refuted. At 5 MHz every level in the table is 0.02 to 0.11 V higher than at
-50 MHz. At ss the levels after one and two stages are lower in volts, but the
-limit vdd/2 is 0.54 V, so the chain fails sooner. The worst case, ss at
-5 MHz, fails after three stages. A slower clock makes the hazard worse, not
-better.
-
-After eight minimum-size stages both rails peak between 0.75 and 0.95 V, and
-the chain no longer carries data.
-
-Search
+Widths
 ------
 
-Four width groups were searched on a fixed grid of 400 size sets. The upper
-end of each group is the widest single finger that Magic's rules allow in
-the 3.78 µm row: an nMOS between the tap spacing of the p-tap (gate at
-0.48 µm) and the NWell edge (diffusion at most 1.44 µm) is at most 0.96 µm,
-and a pMOS inside the pSD band, clear of the n-tap, at most 1.24 µm.
+The widths were searched on the transmission-gate form at schematic level,
+in single fingers that the row holds, all at L = 0.13 µm.
 
-=====  =========  ===================  =============================
+=====  =========  ===================  =======================
 group  devices    role                 widths (µm)
-=====  =========  ===================  =============================
-wpa    MPA, MPAN  p-stage input pMOS   0.5, 0.75, 1.0, 1.2
-wnp    MNP, MNPN  p-stage cross nMOS   0.5, 0.6, 0.7, 0.8, 0.95
-wny    MNY, MNYN  n-stage input nMOS   0.5, 0.6, 0.7, 0.8, 0.95
-wpy    MPY, MPYN  n-stage cross pMOS   0.5, 0.75, 1.0, 1.2
-=====  =========  ===================  =============================
+=====  =========  ===================  =======================
+wpa    MPA, MPAN  p-stage input pMOS   0.8, 1.0, 1.2
+wnp    MNP, MNPN  p-stage cross nMOS   0.3, 0.4, 0.5
+wny    MNY, MNYN  output nMOS          0.4, 0.5, 0.65, 0.8
+wpy    MPY, MPYN  output pMOS          0.15, 0.2, 0.3
+=====  =========  ===================  =======================
 
-Every size set was run at ss with both clock frequencies, and the worse of
-the two results was kept for each figure. Size sets were ranked by the
-greatest depth, then by the least high0 after four stages, then by the least
-high0 after eight stages. The eight best are shown. Three reach depth 6, and
-every other size set fails after five stages or fewer.
+Each of the 108 sets was run at ss_1p08V_125C at the four clock frequencies
+and ranked, worst over the frequencies, by greatest depth, then least
+high0_4, then least high0_8. The 12 best were then run at all 24 nominal
+conditions, because the slow-corner ranking does not see the skew corners at
+125 °C, and the first of them that kept the most stages everywhere was
+chosen. The first ranked set kept all eight stages at every condition.
 
-=====  =====  =====  =====  =====  =======  =======  ======
-wpa    wnp    wny    wpy    depth  high0_4  high0_8  low1_8
-=====  =====  =====  =====  =====  =======  =======  ======
-1.2    0.5    0.95   0.5    6      0.474    0.718    0.819
-1.2    0.6    0.95   0.5    6      0.481    0.745    0.775
-1.0    0.5    0.95   0.5    6      0.486    0.741    0.779
-1.2    0.7    0.95   0.5    5      0.489    0.767    0.757
-1.2    0.5    0.8    0.5    5      0.489    0.755    0.776
-1.0    0.6    0.95   0.5    5      0.495    0.767    0.757
-1.2    0.8    0.95   0.5    5      0.497    0.782    0.748
-1.0    0.5    0.8    0.5    5      0.500    0.776    0.758
-=====  =====  =====  =====  =====  =======  =======  ======
+===  ===  ===  ====  =====  =======  =======  =====
+wpa  wnp  wny  wpy   depth  high0_4  high0_8  fJ
+===  ===  ===  ====  =====  =======  =======  =====
+1.2  0.3  0.4  0.15  9      0.349    0.410    13.30
+1.2  0.4  0.4  0.15  9      0.350    0.410    14.09
+1.2  0.5  0.4  0.15  9      0.350    0.411    14.81
+1.2  0.3  0.5  0.15  9      0.355    0.421    14.31
+1.2  0.4  0.5  0.15  9      0.356    0.421    15.14
+1.2  0.5  0.5  0.15  9      0.356    0.421    15.91
+1.0  0.3  0.4  0.15  9      0.356    0.426    12.27
+===  ===  ===  ====  =====  =======  =======  =====
 
-Widening either input group lowers high0 after four stages, and widening
-either cross-coupled group raises it. The best set sits at the width cap of
-both input groups and at the minimum of both cross groups, so the result is
-bounded by the single-finger caps rather than by the search. An earlier run
-of the same search assumed caps of 1.5 µm (pMOS) and 1.0 µm (nMOS), which the
-drawn layout showed to be too wide. Its best set, 1.5, 0.5, 1.0, 0.5, also
-reached depth 6, with high0 after four stages 0.017 V lower.
+These are the best seven of the ranking. fJ is taken at 50 MHz, and the run
+writes every set to build/study/search.rst.
 
-Chosen sizes
-------------
+In the screen the weakest condition of the nine best sets was fs_1p20V_25C at
+1 MHz (high0_4 0.454 to 0.478 V). Sets with wpy = 0.2 µm kept seven stages at
+sf_1p08V_125C and 1 MHz. An earlier search over wpy from 0.3 to 0.5 µm,
+ranked on the slow corner alone, chose 1.2, 0.3, 0.5 and 0.3 µm, which lost
+its data at the fourth stage at sf_1p08V_125C and 1 MHz. With wpa, wnp and
+wny at 1.2, 0.5 and 0.95 µm, the 0 rail of the first stage at that condition
+rose to 0.574 V with wpy = 0.5 µm, to 0.512 V with 0.3 µm and to 0.463 V with
+0.2 µm. When its input is 1, the gate and source of the off MPYN both follow
+clk, so the rise is taken to be the leakage of MPY and MPYN at 125 °C, which
+the narrowest devices keep least.
+
+The chosen set lies at the row's cap for wpa, at the kit's least width for
+wpy and at the low end of the grid for wnp and wny. Narrower MNP and MNY were
+not tried.
 
 ======  ====  ======  ======
 device  type  W (µm)  L (µm)
 ======  ====  ======  ======
 MPA     pMOS  1.2     0.13
 MPAN    pMOS  1.2     0.13
-MNP     nMOS  0.5     0.13
-MNPN    nMOS  0.5     0.13
-MNY     nMOS  0.95    0.13
-MNYN    nMOS  0.95    0.13
-MPY     pMOS  0.5     0.13
-MPYN    pMOS  0.5     0.13
+MNP     nMOS  0.3     0.13
+MNPN    nMOS  0.3     0.13
+MNY     nMOS  0.4     0.13
+MNYN    nMOS  0.4     0.13
+MPY     pMOS  0.15    0.13
+MPYN    pMOS  0.15    0.13
 ======  ====  ======  ======
 
-The chain at the chosen sizes gave the following levels, in volts. The depth
-on a peak0 row is the peak depth.
+At schematic level the chosen set kept all eight stages at every nominal
+condition, and no mismatch sample lost its data within three stages (worst
+high0_3 0.408 V at tt and 1 MHz).
 
-======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-corner  clk     level  1      2      3      4      5      6      7      8      depth
-======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tt      50 MHz  high0  0.302  0.361  0.399  0.441  0.486  0.534  0.583  0.686  8
-tt      50 MHz  peak0  0.383  0.424  0.459  0.517  0.564  0.613  0.667  0.686  6
-tt      50 MHz  low1   1.200  1.200  1.200  1.200  1.200  1.200  1.200  1.198
-tt      5 MHz   high0  0.354  0.402  0.444  0.479  0.515  0.552  0.590  0.677  8
-tt      5 MHz   peak0  0.426  0.462  0.486  0.538  0.564  0.593  0.623  0.677  7
-tt      5 MHz   low1   1.200  1.200  1.200  1.200  1.200  1.200  1.200  1.200
-ss      50 MHz  high0  0.264  0.319  0.374  0.426  0.482  0.542  0.600  0.676  6
-ss      50 MHz  peak0  0.341  0.390  0.440  0.508  0.562  0.640  0.673  0.676  5
-ss      50 MHz  low1   1.080  1.080  1.080  1.080  1.080  1.080  1.075  0.819
-ss      5 MHz   high0  0.328  0.377  0.429  0.474  0.523  0.577  0.632  0.718  6
-ss      5 MHz   peak0  0.393  0.439  0.485  0.525  0.592  0.617  0.719  0.718  5
-ss      5 MHz   low1   1.080  1.080  1.080  1.080  1.080  1.080  1.080  1.078
-======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Drawing
+-------
 
-Against the minimum size, the chosen sizes lower high0 after four stages at
-ss from 0.636 to 0.426 V at 50 MHz and from 0.670 to 0.474 V at 5 MHz. The
-failing depth rises from 3 to 6 at the slow corner and from 4 to 8 at the
-typical corner. Judged on peak0, the chain fails after five stages at the
-slow corner and after six at the typical corner. The 1 rail stays within
-0.27 V of vdd through eight stages at every condition.
+The cell is 12 sites wide (5.76 × 3.78 µm). The left half holds MNYN and
+MPYN between clk and Y_N at the outer edge, and MNP and MPA between P and
+clkb at the centre. The right half is its mirror image with A_N, Y and P_N,
+and the two halves share the clkb diffusion at the centre. Each half's gates
+are its own input and its own complementary base-1 node (A and P_N on the
+left), so only P and P_N cross. P_N reaches MNYN and MNP in poly and crosses
+to its strap over the top of MNPN's gate, and P reaches MNPN and MNY in poly
+under the foot of MNP's gate.
+
+The cell has no Metal2 other than its two clock tracks and no Metal3. The
+outputs run in Metal1 straps on the grid columns x = 0.96 and 4.80 µm, the
+inputs on x = 1.92 and 3.84 µm. MPY and MPYN sit low in the p row, so the
+output straps end below the CLK track, while their lower ends cross under the
+CLKB track, whose fall pulls a floating 0 rail down. MPY and MPYN at 0.15 µm
+have wider diffusion under their contacts.
+
+The wiring extracted by ``signoff extract`` (Magic, capacitance only) against
+the first drawing, in fF:
+
+======================  ==============  ============
+coupling                first drawing   this drawing
+======================  ==============  ============
+Y to CLK, each output   about 0.32      0.155
+A to CLK, each input    about 0.26      0.021
+Y to Y_N                about 0.22      none
+all wiring              9.10            4.93
+======================  ==============  ============
+
+True and complement nodes differ only where P and P_N cross. P sees 0.551 fF
+to VSS against 0.395 fF for P_N, A couples 0.107 fF to P against 0.151 fF
+from A_N to P_N, and A couples 0.078 fF to P_N against 0.012 fF from A_N to
+P. A probe of an earlier version of this drawing, at wider devices, showed
+that these input couplings matter more than the rail terms: in a copy of its
+extracted netlist with every coupling set to the mean of itself and its
+mirror, fs_1p20V_25C at 1 MHz went from depth 5 to 9, while averaging the
+rail and clock terms alone left it at 5. That drawing then ran the P_N poly
+lower between the two gates it joins, away from the A poly, which halved A to
+P_N and brought the same case to depth 6. The copies were not kept.
 
 After extraction
 ----------------
 
-The drawn cell was extracted by ``signoff extract signoff/vireo.toml
-pcd_buf`` (Magic, wiring capacitance only, 9.1 fF in all) and the chain was
-run on that netlist with::
+The drawn cell was extracted with ``signoff extract signoff/vireo.toml
+pcd_buf`` and run with ``chain_study.py --cell build/extracted/pcd_buf.spice``.
 
-    python3 benches/chain_study.py --cell build/extracted/pcd_buf.spice
+=============  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ==========  =====
+corner         clk     1      2      3      4      5      6      7      8      low1   depth  peak depth  fJ
+=============  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ==========  =====
+tt_1p20V_25C   1MHz    0.384  0.405  0.410  0.433  0.446  0.458  0.471  0.491  1.200  9      9           8.25
+tt_1p20V_25C   5MHz    0.351  0.377  0.382  0.407  0.420  0.432  0.446  0.468  1.200  9      9           10.48
+tt_1p20V_25C   50MHz   0.294  0.324  0.337  0.368  0.380  0.405  0.422  0.456  1.200  9      9           16.86
+tt_1p20V_25C   200MHz  0.253  0.287  0.301  0.347  0.367  0.407  0.430  0.480  1.198  9      9           25.89
+ss_1p08V_125C  1MHz    0.349  0.365  0.371  0.401  0.414  0.434  0.448  0.476  1.080  9      9           7.74
+ss_1p08V_125C  5MHz    0.309  0.329  0.338  0.371  0.382  0.404  0.417  0.449  1.080  9      9           11.18
+ss_1p08V_125C  50MHz   0.246  0.270  0.287  0.326  0.338  0.373  0.388  0.432  1.080  9      9           18.83
+ss_1p08V_125C  200MHz  0.205  0.233  0.252  0.302  0.326  0.369  0.396  0.452  1.055  9      9           27.80
+fs_1p20V_25C   1MHz    0.413  0.462  0.470  0.471  0.471  0.482  0.504  0.565  1.200  9      9           10.90
+fs_1p20V_25C   5MHz    0.380  0.434  0.442  0.443  0.443  0.456  0.480  0.521  1.200  9      9           13.36
+fs_1p20V_25C   50MHz   0.326  0.386  0.397  0.400  0.410  0.426  0.455  0.506  1.200  9      9           20.65
+fs_1p20V_25C   200MHz  0.287  0.347  0.363  0.367  0.395  0.423  0.460  0.542  1.190  9      8           30.12
+fs_1p08V_125C  1MHz    0.419  0.449  0.453  0.457  0.476  0.493  0.511  0.541  1.080  8      7           8.26
+fs_1p08V_125C  5MHz    0.380  0.416  0.420  0.423  0.441  0.458  0.480  0.515  1.080  9      8           10.86
+fs_1p08V_125C  50MHz   0.316  0.362  0.368  0.379  0.401  0.425  0.453  0.505  1.079  9      8           18.39
+fs_1p08V_125C  200MHz  0.273  0.319  0.330  0.355  0.384  0.421  0.463  0.559  1.035  8      7           27.66
+sf_1p20V_25C   1MHz    0.349  0.354  0.366  0.400  0.405  0.434  0.442  0.470  1.200  9      9           6.92
+sf_1p20V_25C   5MHz    0.316  0.326  0.338  0.376  0.380  0.410  0.417  0.447  1.200  9      9           8.85
+sf_1p20V_25C   50MHz   0.260  0.277  0.297  0.346  0.348  0.392  0.396  0.445  1.200  9      9           14.66
+sf_1p20V_25C   200MHz  0.217  0.234  0.268  0.325  0.340  0.392  0.409  0.472  1.200  9      9           22.81
+sf_1p08V_125C  1MHz    0.409  0.401  0.425  0.442  0.458  0.479  0.493  0.507  1.080  9      5           5.54
+sf_1p08V_125C  5MHz    0.321  0.325  0.347  0.379  0.394  0.426  0.440  0.474  1.080  9      9           6.97
+sf_1p08V_125C  50MHz   0.254  0.264  0.292  0.338  0.353  0.397  0.411  0.461  1.080  9      9           12.75
+sf_1p08V_125C  200MHz  0.206  0.217  0.265  0.317  0.349  0.398  0.428  0.487  1.077  9      9           21.26
+=============  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ==========  =====
 
-======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-corner  clk     level  1      2      3      4      5      6      7      8      depth
-======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tt      50 MHz  high0  0.364  0.443  0.521  0.737  1.200  1.200  1.200  1.192  4
-tt      50 MHz  low1   1.200  1.200  1.200  1.160  0.611  0.605  0.607  0.698
-tt      5 MHz   high0  0.407  0.477  0.538  1.200  1.200  1.200  1.200  1.200  4
-tt      5 MHz   low1   1.200  1.200  1.200  0.754  0.602  0.598  0.600  0.691
-ss      50 MHz  high0  0.325  0.414  0.517  0.854  1.060  1.064  1.061  0.881  4
-ss      50 MHz  low1   1.080  1.080  1.078  0.651  0.591  0.587  0.589  0.649
-ss      5 MHz   high0  0.378  0.456  0.551  1.080  1.080  1.080  1.080  1.080  3
-ss      5 MHz   low1   1.080  1.080  1.080  0.647  0.600  0.597  0.599  0.682
-======  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Columns 1 to 8 are high0 after each stage, in volts. The extracted chain
+keeps its data for all eight stages at 22 of the 24 conditions, and for seven
+at fs_1p08V_125C at 1 and 200 MHz, where stage 8 reaches vdd/2. Judged on
+peak0, sf_1p08V_125C at 1 MHz fails at stage 5, because the 0 rail peaks
+above vdd/2 outside the evaluation half-cycle.
 
-peak0 equals high0 on every row and is left out. The extracted chain fails at
-the fourth stage, and at the third at ss and 5 MHz, against the sixth to
-eighth at schematic level. Past the failing stage the chain does not merely
-degrade: the 0 rail rises to vdd and the 1 rail falls to about vdd/2, so the
-data is lost.
+=============  ======  =======  ====  =======  =======  =======  ======  ==========
+corner         clk     samples  lost  high0_1  high0_2  high0_3  low1_3  worst seed
+=============  ======  =======  ====  =======  =======  =======  ======  ==========
+tt_1p20V_25C   1MHz    30       0     0.406    0.428    0.441    1.200   27
+tt_1p20V_25C   5MHz    30       0     0.373    0.400    0.414    1.200   27
+tt_1p20V_25C   50MHz   30       0     0.319    0.349    0.372    1.199   27
+tt_1p20V_25C   200MHz  30       0     0.279    0.310    0.341    1.199   12
+ss_1p08V_125C  1MHz    30       0     0.369    0.385    0.401    1.080   2
+ss_1p08V_125C  5MHz    30       0     0.331    0.351    0.369    1.080   27
+ss_1p08V_125C  50MHz   30       0     0.270    0.292    0.322    1.079   12
+ss_1p08V_125C  200MHz  30       0     0.230    0.255    0.294    1.076   12
+=============  ======  =======  ====  =======  =======  =======  ======  ==========
 
-The extracted cell is a cross-coupled pair in each stage, and it behaves as
-a latch with an offset: any capacitance that P sees and P_N does not (or Y
-and Y_N) biases every stage the same way. The first drawing placed the
-p-stage and the n-stage side by side and gave P_N 1.20 fF to CLKB against
-0.37 fF for P. Its extracted chain failed at the second stage at every
-condition. The present drawing mirrors the true half onto the complement
-half, so that only the two crossings differ, and balances the coupling of P
-and P_N to the clocks within 5 aF. P still sees 86 aF more to VSS than P_N.
+No mismatch sample lost its data within three stages. The worst 0 level
+after three stages was 0.441 V at tt and 1 MHz, against vdd/2 = 0.6 V.
 
-Probes on copies of the extracted netlist, each run with ``--cell`` as
-above and not kept in the repository, showed how little imbalance it takes:
+Cause of the lost depth
+-----------------------
 
-==================================================  ====================
-change to the netlist                               depth, ss 50 / 5 MHz
-==================================================  ====================
-wiring capacitance removed                          6 / 6
-the same, plus 80 aF from CLKB to P only            4 / 4
-the same, plus 500 aF from CLKB to P only           3 / 3
-wiring removed, MNP 0.51 µm wide in place of 0.5    6 / 5
-present drawing, P's 86 aF extra to VSS removed     4 / 4
-the same, P to P_N coupling removed as well         4 / 4
-==================================================  ====================
-
-A device mismatch acts in the same way as such an offset, as the 2 % wider
-MNP shows, so the mismatch runs of a later step can lower the depth further.
+The first drawing, in the figure 6(a) form, lost its data at the fourth
+stage after extraction. Three causes were found by the runs above and the
+probes of the issue that replaced it. The transmission-gate outputs keep
+the 0 rail lower at every condition at schematic level. Common-mode coupling
+of the outputs and inputs to clk was halved or more by keeping every signal
+strap off the CLK track and away from the other rail. The remaining losses
+came from two sources that the corners and frequencies of this study brought
+out: leakage of the output pMOS at 125 °C and 1 MHz, which the narrowest MPY
+removes, and input coupling that differs between the true and complement
+base-1 nodes, which the skew corner fs at 1 MHz exposes.
 
 Not run
 -------
 
-* the bench under the sign-off tool, mismatch samples, and the extracted
-  chain with wire resistance
-* the ff corner and any data pattern other than the one above
-* clock frequencies other than 50 and 5 MHz
-* the energy drawn from the power clocks, which grows with the wider input
-  devices, and the input capacitance that the wider MPA/MPAN present to a
-  driver outside the chain
-* widths beyond the single-finger caps, two-finger devices, or below 0.5 µm
-* receivers other than pcd_buf (ifc_stl, pcd_and2, pcd_fa; second review
-  case S1)
+* the chain under the sign-off tool and in CI (pcd_buf's energy and levels step)
+* the extracted chain with wire resistance, and the ff corner
+* data patterns other than the one above, and other input drivers than ideal
+  sources for the first stage
+* mismatch at the skew corners, and more than 30 seeds
+* the figure 6(a) form as a drawn cell
+* receivers other than pcd_buf (ifc_stl, pcd_and2, pcd_fa)
+* widths of MNP and MNY below 0.3 and 0.4 µm, two-finger devices, and
+  lengths other than 0.13 µm

@@ -3,7 +3,7 @@ Design review
 
 The library plan was reviewed before any cell was drawn. Each finding is listed with the case that fails without its fix, the fix now in the design, and the test or run that covers it. A row whose cover belongs to a later step of pcd_buf names that step and stays open until the step lands.
 
-The steps of pcd_buf are: 1 layout through the drawn checks, 2 characterisation and models, 3 energy and levels, 4 routed block.
+The steps of pcd_buf are: 1 layout through the drawn checks, 2 the stage form and drawing that keep the data through extraction and mismatch and route, 3 characterisation and models, 4 energy and levels, 5 routed block.
 
 .. list-table::
    :header-rows: 1
@@ -18,27 +18,27 @@ The steps of pcd_buf are: 1 layout through the drawn checks, 2 characterisation 
      - high
      - Clock-source energy in CLK's internal_power is never seen by signoff's energy item, which measures only VDD and VSS.
      - Each clocked cell's energy bench prints liberty_pct against CLK and CLKB internal_power at one table point, held to 10 % by a locked spec row. The doubled-energy fault names that row.
-     - Open, step 3 (benches/energy_pcd_buf, rows pcd_buf_energy_liberty and pcd_fa_energy_liberty).
+     - Open, step 4 (benches/energy_pcd_buf, rows pcd_buf_energy_liberty and pcd_fa_energy_liberty).
    * - R2
      - high
      - ORFS buffers clk and clkb from the rails, and the routed check still passes.
      - DONT_BUFFER_PORTS = 1, set_dont_touch on clk, clkb and base-0 nets before repair, no SDC clock on them, and a netlist test on the final block.
-     - Open, step 4 (block netlist test and the clkb buffer fault).
+     - Open, step 5 (block netlist test and the clkb buffer fault).
    * - R3
      - high
      - A generator rewrites a committed view in place, so [[rebuilt]] compares a file with itself.
      - Generators write only under build/. ``make views`` copies into lef/, lib/ and verilog/, and CI never runs it.
-     - Layout and LEF now: ``[[rebuilt]]`` pairs lef/*.lef with build/lef/*.lef in the signoff run. Liberty and Verilog pairs are open, step 2.
+     - Layout and LEF now: ``[[rebuilt]]`` pairs lef/*.lef with build/lef/*.lef in the signoff run. Liberty and Verilog pairs are open, step 3.
    * - R4
      - high
      - CI exceeds 60 minutes on two cores at 7 x 7 grids for every cell.
      - 4 x 4 grids for clocked cells, many points per ngspice session, benches only inside signoff, and a measured CI budget.
-     - Open, step 4 (doc/ci_budget.rst). CI prints each step's time from step 1.
+     - Partly: doc/ci_budget.rst holds the measured chain study runs of step 2. The whole budget is open, step 5. CI prints each step's time from step 1.
    * - R5
      - high
      - A planted layout fault changes no file that signoff reads, so LVS passes on the old GDS.
      - Every fault that patches a source has a build command that regenerates the cell's GDS and LEF in the copy.
-     - The fault cut_cross_node (tests/faults/cut_cross_node.patch, built by ``make -B gds lef``) drops the Metal2 jog of P_N. In the signoff run of 2026-12-22 lvs caught it (11 nets in the layout against 10 in the schematic), and the faults check runs it in every signoff run.
+     - The fault cut_cross_node (tests/faults/cut_cross_node.patch, built by ``make -B gds lef``) drops the poly that carries P_N over MNPN's gate to its strap. The faults check runs it in every signoff run, and lvs catches it (see the signoff run named in doc/chain_study.rst).
    * - R6
      - medium
      - PHI opens before the Schmitt trigger has switched, so a held carry glitches.
@@ -63,17 +63,17 @@ The steps of pcd_buf are: 1 layout through the drawn checks, 2 characterisation 
      - medium
      - Data-pin arcs of clocked cells could not be stimulated with CLK held high.
      - Liberty function f(data)·CLK with arcs from CLK and every data pin, characterised with the data pair moving with CLK, and an own arc bench for the rising arcs.
-     - Open, step 2.
+     - Open, step 3.
    * - R11
      - medium
      - The first cell's issue held about three issues of work.
-     - pcd_buf is delivered in four steps.
-     - The step plan above. Step 1 is this layout.
+     - pcd_buf is delivered in steps.
+     - The step plan above, five steps since the revised plan.
    * - R12
      - medium
      - An energy window of whole cycles rather than whole Gray periods biases the static adders.
      - Energy is integrated over whole 8-cycle periods after settling, and 7- and 9-cycle windows are refused.
-     - Open, step 3 (integrator tests).
+     - Open, step 4 (integrator tests).
    * - R13
      - low
      - The hazard text named the wrong node of the p-logic stage.
@@ -108,8 +108,54 @@ A second reading of the plan found five more cases. Each held for the plan as wr
    * - S4
      - An input pin's internal_power has no load axis, so a user with another load than the table point's gets a wrong clock energy while liberty_pct passes.
      - The load-dependent part of the clock energy goes into the outputs' internal_power with related_pin CLK, indexed by transition and load, and liberty_pct is the worst error over the smallest and largest loads.
-     - Open, step 2 and step 3 (plan:review:clock_energy_load).
+     - Open, step 3 and step 4 (plan:review:clock_energy_load).
    * - S5
      - The Gray stream toggles the static adder's outputs more often than random or held operands do, so the verdict can favour the pcd path at a sensor's real activity.
      - compare adds a fixed-seed random stream and a held-input stream, each integrated over its own whole periods, with a verdict for each.
      - Open, with compare (plan:review:activity).
+
+Revised plan
+------------
+
+The revised plan came after the first drawing of pcd_buf had been measured. Cases M1 to M3 were measured on that drawing, and V1 to V5 were found by reading the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - M1
+     - The drawn cell lost its data at the fourth stage after extraction (third at ss and 5 MHz).
+     - Transmission-gate outputs (MPY gated by A_N, MPYN by A), and a drawing that keeps the outputs and inputs off the CLK track and apart from each other.
+     - The extracted chain of doc/chain_study.rst (run of 2026-12-22): all eight stages kept at 22 of the 24 nominal conditions, seven at fs 1.08 V 125 °C at 1 and 200 MHz. By hand, not in CI (pending row plan:bench:chain_pcd/extracted).
+   * - M2
+     - With mos_ss_mismatch and 30 seeds at ss and 50 MHz, a two-stage extracted chain lost its data in 10 of 30 samples.
+     - 30 fixed-seed samples on a four-cell chain, none lost within three stages.
+     - The extracted mismatch runs of doc/chain_study.rst (same run): no sample lost at tt and ss at 1, 5, 50 and 200 MHz. By hand, not in CI.
+   * - M3
+     - A 12-cell block did not route: internal Metal2 and a Metal3 crossing blocked the pins, and the LEF clock pins included their Metal1 straps.
+     - No cell Metal2 in the pin band, no Metal3 over a signal pin, clock pins as their Metal2 tracks alone, and a route probe before characterisation.
+     - Partly: the redrawn pcd_buf has neither, its LEF is written with pins only where they are labelled and the Via1 cuts as obstructions, and the template check fails a clock pin with any other layer (case clock_pin_strap in tests/test_template_check.py). The route probe and signoff's routed check are open (plan:block:route_probe, vireo:routed).
+   * - V1
+     - pcd_and2 and pcd_fa have no complementary input pin for a transmission-gate output.
+     - Each output's pMOS side is a series and parallel network on the base-0 input pins, and the chain carries the deepest stack.
+     - Open, with pcd_and2 and pcd_fa (plan:cell:pcd_and2, plan:cell:pcd_fa).
+   * - V2
+     - The zero-recovery energy by ∫v·i over the delivering intervals is half of what a rail-fed driver draws.
+     - Zero-recovery energy is vdd·∫max(i, 0) dt, and the integrator's hand check includes a capacitor charged from a sinusoid.
+     - Open, with the energy bench (plan:bench:energy_pcd_buf).
+   * - V3
+     - The chain ran only at 5 and 50 MHz, and the slower clock lost the data sooner.
+     - The chain runs at 1, 5, 50 and 200 MHz at both corners.
+     - benches/chain_study.py runs every condition at the four frequencies (doc/chain_study.rst). In CI with the chain bench under signoff (plan:bench:chain_pcd/extracted).
+   * - V4
+     - The CI budget did not count the chain with mismatch.
+     - Mismatch on four-cell chains, the eight-stage chain nominal only, the reference form nominal at one corner, and the runs timed when the bench lands.
+     - doc/ci_budget.rst gives the measured chain runs on four workers and on two pinned cores. The whole budget is open (plan:doc:ci_budget).
+   * - V5
+     - The skew corners, which move the p-logic stage's margin, were never run.
+     - The chain runs nominal at fs and sf, at 1.2 V 25 °C and at 1.08 V 125 °C, held to the same depth.
+     - doc/chain_study.rst: the skew corners at both supplies, schematic and extracted. The screen of the width search runs them too, because the slow-corner ranking alone chose widths that lost the data at sf 1.08 V 125 °C and 1 MHz.

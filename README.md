@@ -17,40 +17,41 @@ Other tools are used where the machine has them: xschem 3.4.7, Magic 8.3 with th
 
 | cell | function | size | state |
 |---|---|---|---|
-| pcd_buf | Y = A·CLK, Y_N = A_N·CLK | 5.76 × 3.78 um, 12 sites | drawn; drc, lvs, pex, lef, abutment and original pass |
+| pcd_buf | Y = A·CLK, Y_N = A_N·CLK | 5.76 × 3.78 um, 12 sites | drawn; drc, lvs, pex, lef, abutment and original pass; keeps its data through extraction and mismatch (doc/chain_study.rst); not yet routed |
 | pcd_and2, pcd_fa, ifc_stl, sfa_1 | see the plan | | not drawn yet |
 
 ### pcd_buf
 
 | port | layer | direction | meaning |
 |---|---|---|---|
-| A, A_N | Metal1 | input | base-0 dual-rail data, moving with CLK |
+| A, A_N | Metal1, x = 1.92 and 3.84 um | input | base-0 dual-rail data, moving with CLK |
 | CLK | Metal2 track, y = 2.94 um | input | power clock of the n-logic stage |
 | CLKB | Metal2 track, y = 0.84 um | input | power clock of the p-logic stage, opposite phase |
-| Y, Y_N | Metal1 | output | base-0 dual-rail result |
+| Y, Y_N | Metal1, x = 4.80 and 0.96 um | output | base-0 dual-rail result |
 | VDD, VSS | Metal1 rails | supply | wells and taps only |
 
-The true half (MPA, MNP, MNY, MPY) is drawn on the left and mirrored for the complement half on the right, so that P and P_N, and Y and Y_N, see the same wiring. Only the crossings of the two cross-coupled pairs differ: P crosses P_N in Metal3 at the centre, and Y crosses Y_N in poly. Widths are MPA, MPAN 1.2 um, MNY, MNYN 0.95 um and 0.5 um elsewhere, all at L = 0.13 um (doc/chain_study.rst).
+The p-logic stage (MPA, MPAN and the cross-coupled MNP, MNPN on CLKB) turns the inputs into the base-1 nodes P and P_N. Each output is a transmission gate from CLK, as the power-clocked DCVSL paper's section 3 converts it: MNY is gated by P and MPY by A_N, and MNYN by P_N and MPYN by A. The left half holds Y_N's devices and the right half, its mirror image, holds Y's, so only P and P_N cross, in poly at the centre. The cell has no Metal2 besides its clock tracks and no Metal3. Widths are MPA, MPAN 1.2 um, MNP, MNPN 0.3 um, MNY, MNYN 0.4 um and MPY, MPYN 0.15 um, all at L = 0.13 um (doc/chain_study.rst). The LEF gives CLK and CLKB as their Metal2 tracks alone, with the Metal1 straps and Via1 cuts under them as obstructions.
 
 | figure | value | from |
 |---|---|---|
 | area | 21.77 um² | signoff run of 2026-12-22 |
-| wiring capacitance | 9.10 fF | same run, Magic extraction with parasitics "c" |
-| chain depth, extracted | fails at stage 4 (tt), 3 to 4 (ss) | `benches/chain_study.py --cell`, doc/chain_study.rst |
+| wiring capacitance | 4.93 fF | `signoff extract` of 2026-12-22, Magic, capacitance only |
+| chain depth, extracted | all 8 stages kept at 22 of 24 nominal conditions, 7 at fs 1.08 V 125 °C at 1 and 200 MHz | `benches/chain_study.py --cell`, doc/chain_study.rst |
+| mismatch, extracted | no sample of 30 lost within 3 stages, tt and ss at 1, 5, 50 and 200 MHz | same run |
 
-The cell template is spec/template.toml: 3.78 um rows on CoreSite (0.48 um), rails, wells, taps and implants as sg13g2_stdcell, and two Metal2 clock tracks (CLKB at y = 0.84 um, CLK at y = 2.94 um) that stop 0.12 um inside each side of the cell, so that abutted cells of different clock phases never short. The router joins neighbouring tracks of one net. No other Metal2 enters the band of 0.31 um about either track. `layout/template_check.py` holds every cell to the template.
+The cell template is spec/template.toml: 3.78 um rows on CoreSite (0.48 um), rails, wells, taps and implants as sg13g2_stdcell, and two Metal2 clock tracks (CLKB at y = 0.84 um, CLK at y = 2.94 um) that stop 0.12 um inside each side of the cell, so that abutted cells of different clock phases never short. The router joins neighbouring tracks of one net. No other Metal2 enters the band of 0.31 um about either track. `layout/template_check.py` holds every cell to the template, and holds the LEF to clock pins that are their Metal2 tracks alone.
 
 ## Repository
 
 | folder | holds |
 |---|---|
 | xschem/ | schematics, symbols, xschemrc and the netlist rule |
-| layout/ | template.tcl, CELL.tcl, the Magic driver build.tcl and the template check |
+| layout/ | template.tcl, CELL.tcl, the Magic driver build.tcl, lef_cuts.py (adds the Via1 cuts to the LEF obstructions) and the template check |
 | spec/ | template.toml |
-| benches/ | SPICE benches and their post-processing |
+| benches/ | SPICE benches, their post-processing and the chain study driver |
 | lef/ | committed LEF views, copied from build/lef by `make views` |
 | signoff/ | vireo.toml, the locked limits and pending |
 | tests/ | unit tests, cases/ (inputs written here), faults/ (planted patches) |
-| doc/ | design_review.rst, chain_study.rst |
+| doc/ | design_review.rst, chain_study.rst, ci_budget.rst |
 
 Everything generated goes into build/, which is never committed. `make views` refreshes the committed LEF after a layout change, and CI never runs it.
