@@ -52,4 +52,6 @@ template  template check on the committed and the built LEF           1 s
 signoff   ``signoff run signoff/vireo.toml``, with the fault          10 s
 ========  ==========================================================  ==================
 
-These times are from ``make test`` after ``make clean``, on 2026-12-22.
+These times are from ``make test`` after ``make clean``, on 2026-12-22. The
+whole of ``.ci/run`` on a fresh clone with an empty HOME took 35 s, and 37 s
+pinned to two cores (``taskset -c 0,1``), on the same day.
