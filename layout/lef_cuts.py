@@ -4,12 +4,9 @@ import tomllib
 
 import klayout.db as db
 
-GDS_HEADER = b"\x00\x06\x00\x02"
+from template_check import InputError, read_gds
+
 CUTS = {"via1": "Via1"}
-
-
-class InputError(Exception):
-    pass
 
 
 def read_layers(path):
@@ -31,18 +28,7 @@ def read_layers(path):
 
 
 def read_cuts(path, cell_name, layers):
-    try:
-        with open(path, "rb") as stream:
-            header = stream.read(4)
-    except OSError as error:
-        raise InputError(f"cannot read {path}: {error.strerror}")
-    if header != GDS_HEADER:
-        raise InputError(f"{path} is not a GDS stream")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise InputError(f"cannot read {path}: {error}")
+    layout = read_gds(path)
     cell = layout.cell(cell_name)
     if cell is None:
         raise InputError(f"{path} has no cell {cell_name}")
