@@ -1,7 +1,6 @@
 # columns of the left half, outside in: clk 0.42 | MPYN, MNYN gates 0.705 | Y_N 0.99 |
 # A pin 1.92 | P 2.37 | MPA, MNP gates 2.625 | clkb 2.88 at the centre, shared by both halves.
 # the right half is the mirror image with A_N, Y and P_N.
-# ports: A A_N CLK CLKB Y Y_N VDD VSS
 
 namespace eval pcd_buf {
     namespace path ::template
@@ -40,10 +39,8 @@ proc pcd_buf::pinbox {name index x1 y1 x2 y2 class} {
 
 # metal1 bottom and top of a contact column between y1 and y2
 proc pcd_buf::reach {y1 y2} {
-    set count [expr {int(floor(($y2 - $y1 - 0.14 + 0.18) / 0.34 + 1e-6))}]
-    set span [expr {$count * 0.16 + ($count - 1) * 0.18}]
-    set bottom [expr {round(($y1 + $y2 - $span) * 100.0) / 200.0}]
-    return [list [expr {$bottom - 0.05}] [expr {$bottom + $span + 0.05}]]
+    lassign [cuts $y1 $y2] bottom top
+    return [list [expr {$bottom - 0.05}] [expr {$top + 0.05}]]
 }
 
 # the devices, straps and input of one half, mirrored for the complement

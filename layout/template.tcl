@@ -122,12 +122,17 @@ proc template::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# a column of diffusion contacts centred on x, filling the diffusion from y1 to y2
-proc template::contacts {type x y1 y2} {
+# bottom and top of the cuts that fill the diffusion from y1 to y2
+proc template::cuts {y1 y2} {
     set count [expr {int(floor(($y2 - $y1 - 0.14 + 0.18) / 0.34 + 1e-6))}]
     set span [expr {$count * 0.16 + ($count - 1) * 0.18}]
     set bottom [expr {round(($y1 + $y2 - $span) * 100.0) / 200.0}]
-    set top [expr {$bottom + $span}]
+    return [list $bottom [expr {$bottom + $span}]]
+}
+
+# a column of diffusion contacts centred on x, filling the diffusion from y1 to y2
+proc template::contacts {type x y1 y2} {
+    lassign [cuts $y1 $y2] bottom top
     rect $type [expr {$x - 0.08}] $bottom [expr {$x + 0.08}] $top
     rect m1 [expr {$x - 0.08}] [expr {$bottom - 0.05}] [expr {$x + 0.08}] [expr {$top + 0.05}]
 }
