@@ -1,23 +1,15 @@
 #!/usr/bin/env python3
 import sys
-import tomllib
 
 import klayout.db as db
 
-from template_check import InputError, read_gds
+from template_check import InputError, load_toml, read_gds
 
 CUTS = {"via1": "Via1"}
 
 
 def read_layers(path):
-    try:
-        with open(path, "rb") as stream:
-            table = tomllib.load(stream)
-    except OSError as error:
-        raise InputError(f"cannot read {path}: {error.strerror}")
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(f"{path} is not valid TOML: {error}")
-    layers = table.get("layers", {})
+    layers = load_toml(path).get("layers", {})
     found = {}
     for key, name in CUTS.items():
         pair = layers.get(key)

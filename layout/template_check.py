@@ -70,15 +70,18 @@ def text(table, path, prefix=""):
     return value
 
 
-def read_template(path):
+def load_toml(path):
     try:
         with open(path, "rb") as stream:
-            table = tomllib.load(stream)
+            return tomllib.load(stream)
     except OSError as error:
         raise InputError(f"cannot read {path}: {error.strerror}")
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"{path} is not valid TOML: {error}")
 
+
+def read_template(path):
+    table = load_toml(path)
     t = SimpleNamespace()
     t.rail_layer = text(table, "rails.layer")
     t.clock_layer = text(table, "clock.layer")
