@@ -101,8 +101,8 @@ proc pcd_buf::half {input input_index output output_index} {
     box poly 2.56 1.88 2.69 [expr {$input_top + 0.18}]
     box poly 0.64 1.88 2.69 2.01
     polycontact [x 1.75] 2.03 x
-    box m1 1.84 1.86 2.00 2.60
-    pinbox $input $input_index 1.84 1.86 2.00 2.60 input
+    box m1 1.775 1.86 2.065 2.60
+    pinbox $input $input_index 1.775 1.86 2.065 2.60 input
 }
 
 proc pcd_buf::draw {} {
