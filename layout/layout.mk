@@ -3,7 +3,7 @@ PYTHON ?= python3
 MAGICRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 # magic writes the gds and the lef in one run, so the lef follows the gds
-$(BUILD)/gds/%.gds: layout/%.tcl layout/template.tcl layout/build.tcl layout/lef_cuts.py layout/template_check.py spec/template.toml
+$(BUILD)/gds/%.gds: layout/%.tcl layout/template.tcl layout/build.tcl layout/lef_cuts.py layout/template_check.py layout/pin_access.py spec/template.toml
 	@mkdir -p $(BUILD)/gds $(BUILD)/lef
 	@rm -f $@ $(BUILD)/lef/$*.lef
 	CELL=$* BUILD=$(BUILD) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl \

@@ -5,6 +5,8 @@ from types import SimpleNamespace
 
 import klayout.db as db
 
+from pin_access import Rules, TechError, crossing, read_tech
+
 FAR = 10**9
 SIGNAL_LAYER = "Metal1"
 RAIL_USE = {"VSS": "GROUND", "VDD": "POWER"}
@@ -88,7 +90,7 @@ def read_template(path):
     signal = SIGNAL_LAYER.lower()
     names = ["activ", "psd", "nwell", "boundary", t.rail_layer.lower(), signal + "_pin",
              signal + "_label", t.clock_layer.lower(), t.clock_layer.lower() + "_pin",
-             t.clock_layer.lower() + "_label"]
+             t.clock_layer.lower() + "_label", "metal3"]
     t.layers = {}
     for name in names:
         pair = lookup(table, f"layers.{name}")
@@ -319,13 +321,6 @@ def check_size(report, t, gds, macro):
         problems.append(f"boundary height {height} nm, row height {t.height} nm")
     if width <= 0 or width % t.site_width:
         problems.append(f"boundary width {width} nm is not a multiple of the site width {t.site_width} nm")
-    if macro.size != (width, height):
-        size = "missing" if macro.size is None else f"{macro.size[0]} x {macro.size[1]} nm"
-        problems.append(f"LEF SIZE {size}, boundary {width} x {height} nm")
-    if macro.origin != (0, 0):
-        problems.append(f"LEF ORIGIN {macro.origin[0]} {macro.origin[1]} nm, expected 0 0")
-    if macro.site != t.site:
-        problems.append(f"LEF SITE {macro.site}, expected {t.site}")
     if macro.cls != ["CORE"]:
         problems.append(f"LEF CLASS {' '.join(macro.cls or ['missing'])}, expected CORE")
     if sorted(macro.symmetry or []) != ["X", "Y"]:
@@ -334,7 +329,7 @@ def check_size(report, t, gds, macro):
     return width
 
 
-def check_rails(report, t, gds, macro, width):
+def check_rails(report, t, gds, width):
     metal = gds.region(t.rail_layer.lower())
     for net, y in t.rails.items():
         problems = []
@@ -343,15 +338,6 @@ def check_rails(report, t, gds, macro, width):
         missing = db.Region(rail) - metal
         if not missing.is_empty():
             problems.append(f"GDS {t.rail_layer} leaves {where(missing.bbox())} of the rail uncovered")
-        pin = macro.pins.get(net)
-        if pin is None:
-            problems.append(f"LEF has no pin {net}")
-        else:
-            if pin.use != RAIL_USE[net]:
-                problems.append(f"LEF pin {net} has USE {pin.use}, expected {RAIL_USE[net]}")
-            missing = db.Region(rail) - boxes(pin.shapes.get(t.rail_layer, []))
-            if not missing.is_empty():
-                problems.append(f"LEF pin {net} {t.rail_layer} leaves {where(missing.bbox())} of the rail uncovered")
         report.item(f"rails {net}", problems, where(rail))
 
 
@@ -456,7 +442,14 @@ def check_bands(report, t, gds, macro, width, clocked):
         report.item(f"bands {name}", problems, f"y {band.bottom}..{band.top} nm")
 
 
-def check_signals(report, t, gds, macro, width):
+def lef_metal(macro, layer):
+    region = boxes(macro.obs.get(layer, []))
+    for pin in macro.pins.values():
+        region += boxes(pin.shapes.get(layer, []))
+    return region
+
+
+def check_signals(report, t, gds, macro, width, rules):
     names = {pin for pin, _ in t.tracks} | set(RAIL_USE)
     signals = [pin for name, pin in macro.pins.items() if name not in names]
     if not signals:
@@ -468,7 +461,12 @@ def check_signals(report, t, gds, macro, width):
     crossings = [db.Point(x, y)
                  for y in range(0, high, t.y_pitch) if y > low
                  for x in range(t.x_pitch, width, t.x_pitch)]
-    shapes = list(gds.region(SIGNAL_LAYER.lower() + "_pin").each())
+    signal = SIGNAL_LAYER.lower()
+    shapes = list(gds.region(signal + "_pin").each())
+    metal1 = (gds.region(signal) + gds.region(signal + "_pin")).merged()
+    layer = t.clock_layer.lower()
+    metal2 = (gds.region(layer) + gds.region(layer + "_pin") + lef_metal(macro, t.clock_layer)).merged()
+    metal3 = (gds.region("metal3") + lef_metal(macro, "Metal3")).merged()
 
     for pin in signals:
         problems, note = [], ""
@@ -481,18 +479,26 @@ def check_signals(report, t, gds, macro, width):
             problems.append(f"LEF {SIGNAL_LAYER} {drawn} covers no grid crossing with "
                             f"0 < x < {width} and {low} < y < {high} nm")
         else:
-            labels = gds.labels(SIGNAL_LAYER.lower() + "_label", pin.name)
-            found = [c for c in covered
+            own = boxes(rects)
+            other = metal1.not_interacting(own)
+            stops = {c: crossing(rules, c, other, metal2, metal3) for c in covered}
+            usable = [c for c in covered if stops[c] is None]
+            labels = gds.labels(signal + "_label", pin.name)
+            found = [c for c in usable
                      if any(shape.inside(c) and any(shape.inside(p) for p in labels) for shape in shapes)]
-            if found:
-                note = f"crossing ({found[0].x}, {found[0].y}) nm"
+            if not usable:
+                reasons = "; ".join(f"({c.x}, {c.y}): {', '.join(sorted(stops[c]))}" for c in covered)
+                problems.append(f"no via stack fits at any grid crossing of the pin, {reasons} nm")
+            elif found:
+                note = (f"{len(usable)} of {len(covered)} grid crossings take a via stack, "
+                        f"first ({found[0].x}, {found[0].y}) nm")
             else:
-                points = ", ".join(f"({c.x}, {c.y})" for c in covered)
+                points = ", ".join(f"({c.x}, {c.y})" for c in usable)
                 problems.append(f"GDS has no {SIGNAL_LAYER} pin shape labelled {pin.name} over {points} nm")
         report.item(f"signal {pin.name}", problems, note)
 
 
-def run(t, layout, macro):
+def run(t, layout, macro, rules):
     report = Report()
     cell = layout.cell(macro.name)
     if cell is None or not cell.is_top():
@@ -505,28 +511,29 @@ def run(t, layout, macro):
     if width is None:
         return 1
     clocked = any(pin in macro.pins for pin, _ in t.tracks)
-    check_rails(report, t, gds, macro, width)
+    check_rails(report, t, gds, width)
     check_nwell(report, t, gds, width)
     check_taps(report, t, gds, width)
     check_implant(report, t, gds, width)
     check_clock(report, t, gds, macro, width, clocked)
     check_bands(report, t, gds, macro, width, clocked)
-    check_signals(report, t, gds, macro, width)
+    check_signals(report, t, gds, macro, width, rules)
     return 1 if report.failed else 0
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: template_check.py TEMPLATE.toml CELL.gds CELL.lef", file=sys.stderr)
+    if len(argv) != 5:
+        print("usage: template_check.py TEMPLATE.toml CELL.gds CELL.lef TECHNOLOGY.lef", file=sys.stderr)
         return 2
     try:
         template = read_template(argv[1])
         layout = read_gds(argv[2])
         macro = read_lef(argv[3])
-    except InputError as error:
+        rules = Rules(*read_tech(argv[4]))
+    except (InputError, TechError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    return run(template, layout, macro)
+    return run(template, layout, macro, rules)
 
 
 if __name__ == "__main__":

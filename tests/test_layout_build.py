@@ -19,7 +19,7 @@ class LayoutBuild(unittest.TestCase):
         self.addCleanup(shutil.rmtree, self.work)
         (self.work / "layout").mkdir()
         (self.work / "spec").mkdir()
-        for name in ("template.tcl", "build.tcl", "layout.mk", "lef_cuts.py", "template_check.py"):
+        for name in ("template.tcl", "build.tcl", "layout.mk", "lef_cuts.py", "template_check.py", "pin_access.py"):
             shutil.copy(ROOT / "layout" / name, self.work / "layout")
         shutil.copy(ROOT / "spec" / "template.toml", self.work / "spec")
         for case in CASES.glob("*.tcl"):

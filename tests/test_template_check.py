@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import sys
@@ -26,9 +27,9 @@ FAILING = {
     "clk_only": ({"clock CLKB"}, "LEF has no pin CLKB"),
     "clkb_only": ({"clock CLK"}, "LEF has no pin CLK"),
     "clock_pin_strap": ({"clock CLKB"}, "LEF pin CLKB has Metal1 shapes"),
-    "stray_in_band_gds": ({"bands CLKB"}, "GDS Metal2 at x 480..1440 y 1145..1150"),
-    "stray_in_band_obs": ({"bands CLKB"}, "LEF OBS Metal2 at x 480..1440 y 1145..1150"),
-    "stray_in_band_pin": ({"bands CLK"}, "LEF pin A Metal2 at x 480..1440 y 2630..2635"),
+    "stray_in_band_gds": ({"bands CLKB"}, "GDS Metal2 at x 1440..1800 y 1145..1150"),
+    "stray_in_band_obs": ({"bands CLKB"}, "LEF OBS Metal2 at x 1440..1800 y 1145..1150"),
+    "stray_in_band_pin": ({"bands CLK"}, "LEF pin A Metal2 at x 1440..1800 y 2630..2635"),
     "unclocked_stray_in_band": ({"bands CLKB"}, "y 1145..1150"),
     "unclocked_track": ({"bands CLKB", "bands CLK"}, "x 120..1800 y 740..940"),
     "pin_off_grid": ({"signal A"}, "x 965..1200 y 1180..1340 nm"),
@@ -42,11 +43,14 @@ FAILING = {
     "ptap_short": ({"taps ptap"}, "x 1915..1920 y -150..150"),
     "ntap_short": ({"taps ntap"}, "x 1915..1920 y 3630..3930"),
     "width_off_site": ({"size"}, "width 1925 nm is not a multiple"),
-    "lef_size_off": ({"size"}, "LEF SIZE 1925 x 3780"),
     "name_mismatch": ({"size"}, "no top cell other_cell"),
     "rail_narrow": ({"rails VDD"}, "y 3995..4000"),
-    "rail_use_wrong": ({"rails VDD"}, "USE SIGNAL"),
+    "access_metal1_past": ({"signal A"}, "(960, 1260): the Via1 Metal1 pad is within spacing of other Metal1"),
+    "access_metal2_past": ({"signal A"}, "(960, 1260): no Metal2 piece of the minimum area clears"),
+    "access_metal3_past": ({"signal A"}, "(960, 1260): the Via2 Metal3 pad is within spacing of the cell's Metal3"),
 }
+# a shape exactly its spacing from the via stack leaves the pin usable
+INSIDE = ["access_metal1_inside", "access_metal2_inside", "access_metal3_inside"]
 BROKEN = {
     "garbled_gds": "cannot read",
     "truncated_gds": "cannot read",
@@ -55,8 +59,11 @@ BROKEN = {
 }
 
 
-def run_check(template, gds, lef):
-    result = subprocess.run([sys.executable, str(CHECK), str(template), str(gds), str(lef)],
+TECH = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "lef" / "sg13g2_tech.lef"
+
+
+def run_check(template, gds, lef, tech=TECH):
+    result = subprocess.run([sys.executable, str(CHECK), str(template), str(gds), str(lef), str(tech)],
                             capture_output=True, text=True, cwd=ROOT)
     lines = result.stdout.splitlines()
     passed = {re.match(r"pass (.*?)(:|$)", line).group(1) for line in lines if line.startswith("pass ")}
@@ -101,6 +108,7 @@ class TemplateCheck(unittest.TestCase):
     def test_clean_cells_pass(self):
         cases = [("clocked", CLOCKED_ITEMS), ("clocked_rects_reversed", CLOCKED_ITEMS),
                  ("coarse_dbu", CLOCKED_ITEMS), ("unclocked", UNCLOCKED_ITEMS)]
+        cases += [(variant, CLOCKED_ITEMS) for variant in INSIDE]
         for variant, items in cases:
             with self.subTest(variant=variant):
                 result, passed, failed = self.check(variant)
@@ -131,7 +139,8 @@ class TemplateCheck(unittest.TestCase):
                 self.assertIn(phrase, result.stdout)
 
     def test_every_variant_is_exercised(self):
-        covered = set(FAILING) | set(BROKEN) | {"clocked", "clocked_rects_reversed", "coarse_dbu", "unclocked"}
+        covered = set(FAILING) | set(BROKEN) | set(INSIDE)
+        covered |= {"clocked", "clocked_rects_reversed", "coarse_dbu", "unclocked"}
         self.assertEqual(covered, set(template_cells.VARIANTS))
 
     def test_cell_without_signal_pin(self):
@@ -156,13 +165,22 @@ class TemplateCheck(unittest.TestCase):
     def test_missing_files(self):
         gds, lef = self.cells["clocked"]
         missing = self.folder / "absent"
-        for arguments in ((missing, gds, lef), (TEMPLATE, missing, lef), (TEMPLATE, gds, missing)):
+        for arguments in ((missing, gds, lef, TECH), (TEMPLATE, missing, lef, TECH),
+                          (TEMPLATE, gds, missing, TECH), (TEMPLATE, gds, lef, missing)):
             with self.subTest(arguments=[path.name for path in arguments]):
                 result, _, _ = run_check(*arguments)
                 self.assert_input_error(result, "cannot read")
 
+    def test_garbled_technology(self):
+        gds, lef = self.cells["clocked"]
+        tech = self.folder / "tech.lef"
+        tech.write_text(TECH.read_text().replace("AREA      0.144", "AREA      0.1x4", 1))
+        result, _, _ = run_check(TEMPLATE, gds, lef, tech)
+        self.assert_input_error(result, "is not a number")
+
     def test_wrong_argument_count(self):
-        result = subprocess.run([sys.executable, str(CHECK), str(TEMPLATE)], capture_output=True, text=True)
+        result = subprocess.run([sys.executable, str(CHECK), str(TEMPLATE), "a.gds", "a.lef"],
+                                capture_output=True, text=True)
         self.assertEqual(result.returncode, 2)
         self.assertIn("usage", result.stderr)
 

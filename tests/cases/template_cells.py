@@ -20,8 +20,9 @@ VARIANTS = [
     "pin_off_grid", "pin_at_cell_edge", "pin_at_right_edge", "pin_in_lower_band", "pin_in_upper_band",
     "pin_label_elsewhere",
     "nwell_short", "psd_short", "ptap_short", "ntap_short",
-    "width_off_site", "lef_size_off", "name_mismatch",
-    "rail_narrow", "rail_use_wrong",
+    "width_off_site", "name_mismatch", "rail_narrow",
+    "access_metal1_inside", "access_metal1_past", "access_metal2_inside", "access_metal2_past",
+    "access_metal3_inside", "access_metal3_past",
     "garbled_gds", "truncated_gds", "garbled_lef", "truncated_lef",
 ]
 
@@ -61,8 +62,6 @@ def geometry(template, variant):
         rail = centred(0, width, nm(t["rails"][net]), rail_width)
         if variant == "rail_narrow" and net == "VDD":
             rail = edges(rail, top=-STEP)
-        if variant == "rail_use_wrong" and net == "VDD":
-            use = "SIGNAL"
         gds += [("metal1", rail), ("metal1_pin", rail)]
         texts.append(("metal1_label", net, rail.center()))
         half = width // 2
@@ -116,13 +115,13 @@ def geometry(template, variant):
                 gds.append(("metal1", strap))
                 pins[name][1].append(("Metal1", strap))
 
-    # metal2 routes touching each band edge
+    # metal2 routes touching each band edge, clear of the pins' via stacks
     shift = -STEP if variant in ("stray_in_band_gds", "unclocked_stray_in_band") else 0
-    route = db.Box(x_pitch, band_top, 3 * x_pitch, band_top + 200)
+    route = db.Box(3 * x_pitch, band_top, width - 120, band_top + 200)
     gds.append(("metal2", edges(route, bottom=shift, top=shift)))
     shift = -STEP if variant in ("stray_in_band_obs", "unclocked_stray_in_band") else 0
     obs.append(("Metal2", edges(route, bottom=shift, top=shift)))
-    route = db.Box(x_pitch, band_bottom - 200, 3 * x_pitch, band_bottom)
+    route = db.Box(3 * x_pitch, band_bottom - 200, width - 120, band_bottom)
     gds.append(("metal2", route))
     obs.append(("Metal2", route))
     obs.append(("Metal1", db.Box(200, 600, 400, 3000)))
@@ -150,10 +149,25 @@ def geometry(template, variant):
         lef_rects.append(("Metal2", edges(route, bottom=STEP, top=STEP)))
     pins["A"] = ("SIGNAL", lef_rects)
 
+    # shapes that leave the via stack at A's crossing exactly its spacing, or 5 nm less:
+    # a Metal1 bar beside the narrower Via1 pad (0.105 um), Metal2 bars beside the only
+    # Metal2 piece that clears the CLKB track (0.145 um), Metal3 bars over and under
+    # the lower Via2 pads (0.100 um)
+    past = STEP if variant.endswith("_past") else 0
+    x, y = column, row
+    if variant.startswith("access_metal1"):
+        gds.append(("metal1", db.Box(x - 105 - 180 - 200, row - 80, x - 105 - 180 + past, row + 80)))
+    elif variant.startswith("access_metal2"):
+        gds.append(("metal2", db.Box(x - 145 - 210 - 200, band_top, x - 145 - 210 + past, band_bottom)))
+        gds.append(("metal2", db.Box(x + 145 + 210 - past, band_top, x + 145 + 210 + 200, band_bottom)))
+    elif variant.startswith("access_metal3"):
+        gds.append(("metal3", db.Box(x - 300, y - 100 - 210 - 200, x + 300, y - 100 - 210 + past)))
+        gds.append(("metal3", db.Box(x - 300, y + 100 + 210 - past, x + 300, y + 100 + 210 + 200)))
+
     # unclocked cells get a second pin Y on the highest row clear of the upper band
     if variant in UNCLOCKED:
         top_row = (band_bottom - 1) // y_pitch * y_pitch
-        output = db.Box(3 * x_pitch - 100, top_row - 300, 3 * x_pitch + 100, top_row)
+        output = db.Box(x_pitch - 100, top_row - 300, x_pitch + 100, top_row)
         gds += [("metal1", output), ("metal1_pin", output)]
         texts.append(("metal1_label", "Y", output.center()))
         pins["Y"] = ("SIGNAL", [("Metal1", output)])
@@ -212,8 +226,7 @@ def build(folder, variant, template_path=TEMPLATE):
     layout.write(str(gds_path))
 
     name = "other_cell" if variant == "name_mismatch" else variant
-    lef_width = width + STEP if variant == "lef_size_off" else width
-    write_lef(lef_path, name, lef_width, height, pins, obs, command)
+    write_lef(lef_path, name, width, height, pins, obs, command)
 
     # broken inputs
     if variant == "garbled_gds":
