@@ -3,6 +3,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
+# the technology LEF that the block flow routes with
+TECH_LEF := $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
 
 CELLS := pcd_buf
 BUILD := build
@@ -11,7 +14,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/spice/%.spice)
 LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
 ABSTRACTS := $(CELLS:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all netlist gds lef views unit template signoff pending test clean
+.PHONY: all netlist gds lef views unit template block signoff pending test clean
 
 all: netlist gds lef
 
@@ -21,6 +24,7 @@ lef: $(ABSTRACTS)
 
 include xschem/netlist.mk
 include layout/layout.mk
+include block/block.mk
 
 views: lef
 	mkdir -p lef
@@ -33,11 +37,14 @@ template: gds lef
 	@status=0; for cell in $(CELLS); do \
 	  for abstract in lef/$$cell.lef $(BUILD)/lef/$$cell.lef; do \
 	    echo "template: $$cell ($$abstract)"; \
-	    $(PYTHON) layout/template_check.py spec/template.toml $(BUILD)/gds/$$cell.gds $$abstract || status=1; \
+	    $(PYTHON) layout/template_check.py spec/template.toml $(BUILD)/gds/$$cell.gds $$abstract \
+	      $(TECH_LEF) || status=1; \
 	  done; \
 	done; exit $$status
 
-signoff: netlist gds lef
+block: $(BUILD)/block/6_final.odb
+
+signoff: netlist gds lef block
 	@mkdir -p $(BUILD)
 	$(SIGNOFF) run signoff/vireo.toml 2>&1 | tee $(BUILD)/signoff.log; \
 	  status=$${PIPESTATUS[0]}; \
@@ -51,7 +58,7 @@ pending:
 
 # every step runs, so one failure still shows the rest and the pending list
 test:
-	@status=0; for step in unit all template signoff; do \
+	@status=0; for step in unit all template block signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || { status=1; echo "step $$step failed"; }; \
 	  echo "step $$step took $$(( $$(date +%s) - start )) s"; \

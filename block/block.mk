@@ -1,0 +1,23 @@
+# routing grid: cell (0.48 um by 0.42 um, block/tracks.tcl) or platform (make_tracks.tcl)
+GRID ?= cell
+
+BLOCK_RUN := $(BUILD)/block/$(GRID)
+BLOCK_RESULTS := $(BLOCK_RUN)/results/ihp-sg13g2/vireo_block/$(GRID)
+BLOCK_SOURCES := $(wildcard block/*.v block/*.sdc block/*.tcl block/*.mk)
+
+# every make target of the flow reruns it from the start when the netlist is
+# given, so the flow runs once, from a clean folder
+$(BUILD)/block/6_final.odb: $(BLOCK_SOURCES) $(LAYOUTS) $(ABSTRACTS)
+	@rm -rf $(BLOCK_RUN) && mkdir -p $(BLOCK_RUN)
+	@echo "block: ORFS ihp-sg13g2, grid $(GRID), log $(BLOCK_RUN)/flow.log"
+	@cd $(BLOCK_RUN) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/block/config.mk VIREO=$(CURDIR) GRID=$(GRID) \
+	  FLOW_VARIANT=$(GRID) WORK_HOME=$(CURDIR)/$(BLOCK_RUN) >flow.log 2>&1 \
+	  || { tail -n 40 flow.log; echo "block: the flow failed"; exit 1; }
+	@awk '/^Log +Elapsed/ {keep = 1; table = ""} keep {table = table $$0 "\n"} \
+	  /^Total/ {keep = 0; last = table} END {printf "%s", last}' $(BLOCK_RUN)/flow.log
+	@echo "block: detailed-route violations per iteration:" \
+	  $$(sed -n 's/.*DRT-0199\]  *Number of violations = \([0-9]*\).*/\1/p' \
+	     $(BLOCK_RUN)/logs/ihp-sg13g2/vireo_block/$(GRID)/5_2_route.log)
+	cp $(BLOCK_RESULTS)/6_final.gds $(BUILD)/block/6_final.gds
+	cp $(BLOCK_RESULTS)/6_final.odb $@

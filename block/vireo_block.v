@@ -1,0 +1,32 @@
+// route probe of pcd_buf: two chains of six on the power clocks, and two
+// static chains of two sg13g2_buf_1 in the same rows
+module vireo_block (clk, clkb, a0, a0_n, y0, y0_n, a1, a1_n, y1, y1_n, s0, t0, s1, t1);
+  input clk, clkb;
+  input a0, a0_n, a1, a1_n;
+  output y0, y0_n, y1, y1_n;
+  input s0, s1;
+  output t0, t1;
+
+  wire d0_1, d0_1_n, d0_2, d0_2_n, d0_3, d0_3_n, d0_4, d0_4_n, d0_5, d0_5_n;
+  wire d1_1, d1_1_n, d1_2, d1_2_n, d1_3, d1_3_n, d1_4, d1_4_n, d1_5, d1_5_n;
+  wire u0, u1;
+
+  pcd_buf chain0_1 (.A(a0),     .A_N(a0_n),   .CLK(clk), .CLKB(clkb), .Y(d0_1), .Y_N(d0_1_n));
+  pcd_buf chain0_2 (.A(d0_1),   .A_N(d0_1_n), .CLK(clk), .CLKB(clkb), .Y(d0_2), .Y_N(d0_2_n));
+  pcd_buf chain0_3 (.A(d0_2),   .A_N(d0_2_n), .CLK(clk), .CLKB(clkb), .Y(d0_3), .Y_N(d0_3_n));
+  pcd_buf chain0_4 (.A(d0_3),   .A_N(d0_3_n), .CLK(clk), .CLKB(clkb), .Y(d0_4), .Y_N(d0_4_n));
+  pcd_buf chain0_5 (.A(d0_4),   .A_N(d0_4_n), .CLK(clk), .CLKB(clkb), .Y(d0_5), .Y_N(d0_5_n));
+  pcd_buf chain0_6 (.A(d0_5),   .A_N(d0_5_n), .CLK(clk), .CLKB(clkb), .Y(y0),   .Y_N(y0_n));
+
+  pcd_buf chain1_1 (.A(a1),     .A_N(a1_n),   .CLK(clk), .CLKB(clkb), .Y(d1_1), .Y_N(d1_1_n));
+  pcd_buf chain1_2 (.A(d1_1),   .A_N(d1_1_n), .CLK(clk), .CLKB(clkb), .Y(d1_2), .Y_N(d1_2_n));
+  pcd_buf chain1_3 (.A(d1_2),   .A_N(d1_2_n), .CLK(clk), .CLKB(clkb), .Y(d1_3), .Y_N(d1_3_n));
+  pcd_buf chain1_4 (.A(d1_3),   .A_N(d1_3_n), .CLK(clk), .CLKB(clkb), .Y(d1_4), .Y_N(d1_4_n));
+  pcd_buf chain1_5 (.A(d1_4),   .A_N(d1_4_n), .CLK(clk), .CLKB(clkb), .Y(d1_5), .Y_N(d1_5_n));
+  pcd_buf chain1_6 (.A(d1_5),   .A_N(d1_5_n), .CLK(clk), .CLKB(clkb), .Y(y1),   .Y_N(y1_n));
+
+  sg13g2_buf_1 static0_1 (.A(s0), .X(u0));
+  sg13g2_buf_1 static0_2 (.A(u0), .X(t0));
+  sg13g2_buf_1 static1_1 (.A(s1), .X(u1));
+  sg13g2_buf_1 static1_2 (.A(u1), .X(t1));
+endmodule
