@@ -42,7 +42,7 @@ template: gds lef
 	  done; \
 	done; exit $$status
 
-block: $(BUILD)/block/6_final.odb
+block: $(BUILD)/block/$(GRID)/6_final.odb
 
 signoff: netlist gds lef block
 	@mkdir -p $(BUILD)

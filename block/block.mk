@@ -7,7 +7,7 @@ BLOCK_SOURCES := $(wildcard block/*.v block/*.sdc block/*.tcl block/*.mk)
 
 # every make target of the flow reruns it from the start when the netlist is
 # given, so the flow runs once, from a clean folder
-$(BUILD)/block/6_final.odb: $(BLOCK_SOURCES) $(LAYOUTS) $(ABSTRACTS)
+$(BLOCK_RUN)/6_final.odb: $(BLOCK_SOURCES) $(LAYOUTS) $(ABSTRACTS)
 	@rm -rf $(BLOCK_RUN) && mkdir -p $(BLOCK_RUN)
 	@echo "block: ORFS ihp-sg13g2, grid $(GRID), log $(BLOCK_RUN)/flow.log"
 	@cd $(BLOCK_RUN) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
@@ -19,5 +19,5 @@ $(BUILD)/block/6_final.odb: $(BLOCK_SOURCES) $(LAYOUTS) $(ABSTRACTS)
 	@echo "block: detailed-route violations per iteration:" \
 	  $$(sed -n 's/.*DRT-0199\]  *Number of violations = \([0-9]*\).*/\1/p' \
 	     $(BLOCK_RUN)/logs/ihp-sg13g2/vireo_block/$(GRID)/5_2_route.log)
-	cp $(BLOCK_RESULTS)/6_final.gds $(BUILD)/block/6_final.gds
+	cp $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RUN)/6_final.gds
 	cp $(BLOCK_RESULTS)/6_final.odb $@

@@ -11,10 +11,10 @@ export SDC_FILE = $(VIREO)/block/vireo_block.sdc
 export ADDITIONAL_LEFS = $(VIREO)/build/lef/pcd_buf.lef
 export ADDITIONAL_GDS = $(VIREO)/build/gds/pcd_buf.gds
 
-# core corner on the routing grid (0.48 um in x, 0.42 um in y); the platform's
-# ring needs about 17 um outside the core and its straps a core of 54 um or more each way
-export DIE_AREA = 0 0 96.0 94.5
-export CORE_AREA = 19.2 18.9 76.8 75.6
+# core corners on the routing grid (0.48 um in x, 0.42 um in y); the platform's
+# power ring wants a core of 100 um or more, 20 um inside the die
+export DIE_AREA = 0 0 141.12 142.38
+export CORE_AREA = 20.16 20.16 120.96 122.22
 export PLACE_DENSITY = 0.65
 
 export IO_CONSTRAINTS = $(VIREO)/block/io.tcl

@@ -82,8 +82,8 @@ screen of the 12 best sets, every nominal condition            288    5 min 43 s
 chosen widths, nominal                                         24     37 s
 both forms, nominal (``--parts forms,mismatch``)               48     1 min 7 s
 chosen widths, 30 mismatch seeds                               240    2 min 4 s
-extracted cell, nominal (``--cell``)                           24     41 s
-extracted cell, 30 mismatch seeds                              240    2 min 12 s
+extracted cell, nominal (``--cell``)                           24     29 s
+extracted cell, 30 mismatch seeds                              240    2 min 19 s
 =============================================================  =====  ==================
 
 The schematic parts came from ``chain_study.py`` and ``chain_study.py
@@ -91,7 +91,9 @@ The schematic parts came from ``chain_study.py`` and ``chain_study.py
 build/extracted/pcd_buf.spice``. The first command's own mismatch part was
 stopped, because a run of the third had shared its worker folders, and was
 repeated by the second. The driver now locks its folders. Two studies ran at
-once on the eight cores of the machine, so the times are upper values.
+once on the eight cores of the machine, so the times are upper values. The
+extracted parts were run again on the drawing with wider input pins, beside
+a signoff run and the block flow, and their times are that run's.
 
 Stage form
 ----------
@@ -212,7 +214,8 @@ under the foot of MNP's gate.
 
 The cell has no Metal2 other than its two clock tracks and no Metal3. The
 outputs run in Metal1 straps on the grid columns x = 0.96 and 4.80 µm, the
-inputs on x = 1.92 and 3.84 µm. MPY and MPYN sit low in the p row, so the
+inputs in 0.29 µm wide Metal1 pins on x = 1.92 and 3.84 µm, which take the
+Via1 pad of the kit's technology LEF whole. MPY and MPYN sit low in the p row, so the
 output straps end below the CLK track, while their lower ends cross under the
 CLKB track, whose fall pulls a floating 0 rail down. MPY and MPYN at 0.15 µm
 have wider diffusion under their contacts.
@@ -224,15 +227,16 @@ the first drawing, in fF:
 coupling                first drawing   this drawing
 ======================  ==============  ============
 Y to CLK, each output   about 0.32      0.155
-A to CLK, each input    about 0.26      0.021
+A to CLK                about 0.26      0.024
 Y to Y_N                about 0.22      none
-all wiring              9.10            4.93
+all wiring              9.10            5.01
 ======================  ==============  ============
 
 True and complement nodes differ only where P and P_N cross. P sees 0.551 fF
-to VSS against 0.395 fF for P_N, A couples 0.107 fF to P against 0.151 fF
-from A_N to P_N, and A couples 0.078 fF to P_N against 0.012 fF from A_N to
-P. A probe of an earlier version of this drawing, at wider devices, showed
+to VSS against 0.395 fF for P_N, A couples 0.139 fF to P against 0.184 fF
+from A_N to P_N, and A couples 0.079 fF to P_N against 0.013 fF from A_N to
+P. The input pins were 0.16 µm wide until the route probe, with 4.93 fF of
+wiring and A to P 0.107 fF, A_N to P_N 0.151 fF. A probe of an earlier version of this drawing, at wider devices, showed
 that these input couplings matter more than the rail terms: in a copy of its
 extracted netlist with every coupling set to the mean of itself and its
 mirror, fs_1p20V_25C at 1 MHz went from depth 5 to 9, while averaging the
@@ -244,58 +248,62 @@ After extraction
 ----------------
 
 The drawn cell was extracted with ``signoff extract signoff/vireo.toml
-pcd_buf`` and run with ``chain_study.py --cell build/extracted/pcd_buf.spice``.
+pcd_buf`` and run with ``chain_study.py --cell build/extracted/pcd_buf.spice``
+(4 workers: nominal 24 runs in 29 s, mismatch 240 runs in 2 min 19 s). This
+run is of the drawing with the input pins widened to 0.29 µm for the route
+probe (doc/ci_budget.rst, "Route probe"); the run before the widening gave
+the same depths but at fs_1p08V_125C at 1 MHz, where stage 8 reached vdd/2.
 
-=============  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ==========  =====
-corner         clk     1      2      3      4      5      6      7      8      low1   depth  peak depth  fJ
-=============  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ==========  =====
-tt_1p20V_25C   1MHz    0.384  0.405  0.410  0.433  0.446  0.458  0.471  0.491  1.200  9      9           8.25
-tt_1p20V_25C   5MHz    0.351  0.377  0.382  0.407  0.420  0.432  0.446  0.468  1.200  9      9           10.48
-tt_1p20V_25C   50MHz   0.294  0.324  0.337  0.368  0.380  0.405  0.422  0.456  1.200  9      9           16.86
-tt_1p20V_25C   200MHz  0.253  0.287  0.301  0.347  0.367  0.407  0.430  0.480  1.198  9      9           25.89
-ss_1p08V_125C  1MHz    0.349  0.365  0.371  0.401  0.414  0.434  0.448  0.476  1.080  9      9           7.74
-ss_1p08V_125C  5MHz    0.309  0.329  0.338  0.371  0.382  0.404  0.417  0.449  1.080  9      9           11.18
-ss_1p08V_125C  50MHz   0.246  0.270  0.287  0.326  0.338  0.373  0.388  0.432  1.080  9      9           18.83
-ss_1p08V_125C  200MHz  0.205  0.233  0.252  0.302  0.326  0.369  0.396  0.452  1.055  9      9           27.80
-fs_1p20V_25C   1MHz    0.413  0.462  0.470  0.471  0.471  0.482  0.504  0.565  1.200  9      9           10.90
-fs_1p20V_25C   5MHz    0.380  0.434  0.442  0.443  0.443  0.456  0.480  0.521  1.200  9      9           13.36
-fs_1p20V_25C   50MHz   0.326  0.386  0.397  0.400  0.410  0.426  0.455  0.506  1.200  9      9           20.65
-fs_1p20V_25C   200MHz  0.287  0.347  0.363  0.367  0.395  0.423  0.460  0.542  1.190  9      8           30.12
-fs_1p08V_125C  1MHz    0.419  0.449  0.453  0.457  0.476  0.493  0.511  0.541  1.080  8      7           8.26
-fs_1p08V_125C  5MHz    0.380  0.416  0.420  0.423  0.441  0.458  0.480  0.515  1.080  9      8           10.86
-fs_1p08V_125C  50MHz   0.316  0.362  0.368  0.379  0.401  0.425  0.453  0.505  1.079  9      8           18.39
-fs_1p08V_125C  200MHz  0.273  0.319  0.330  0.355  0.384  0.421  0.463  0.559  1.035  8      7           27.66
-sf_1p20V_25C   1MHz    0.349  0.354  0.366  0.400  0.405  0.434  0.442  0.470  1.200  9      9           6.92
-sf_1p20V_25C   5MHz    0.316  0.326  0.338  0.376  0.380  0.410  0.417  0.447  1.200  9      9           8.85
-sf_1p20V_25C   50MHz   0.260  0.277  0.297  0.346  0.348  0.392  0.396  0.445  1.200  9      9           14.66
-sf_1p20V_25C   200MHz  0.217  0.234  0.268  0.325  0.340  0.392  0.409  0.472  1.200  9      9           22.81
-sf_1p08V_125C  1MHz    0.409  0.401  0.425  0.442  0.458  0.479  0.493  0.507  1.080  9      5           5.54
-sf_1p08V_125C  5MHz    0.321  0.325  0.347  0.379  0.394  0.426  0.440  0.474  1.080  9      9           6.97
-sf_1p08V_125C  50MHz   0.254  0.264  0.292  0.338  0.353  0.397  0.411  0.461  1.080  9      9           12.75
-sf_1p08V_125C  200MHz  0.206  0.217  0.265  0.317  0.349  0.398  0.428  0.487  1.077  9      9           21.26
-=============  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ==========  =====
+=============  ======  =======  =======  =======  =======  =======  =======  =======  =======  =====  =====  ==========  =====
+corner         clk     1        2        3        4        5        6        7        8        low1   depth  peak depth  fJ
+=============  ======  =======  =======  =======  =======  =======  =======  =======  =======  =====  =====  ==========  =====
+tt_1p20V_25C   1MHz    0.384    0.405    0.409    0.432    0.446    0.457    0.470    0.490    1.200  9      9           8.28
+tt_1p20V_25C   5MHz    0.351    0.376    0.382    0.406    0.419    0.430    0.445    0.467    1.200  9      9           10.52
+tt_1p20V_25C   50MHz   0.293    0.323    0.336    0.367    0.380    0.404    0.422    0.455    1.200  9      9           16.95
+tt_1p20V_25C   200MHz  0.252    0.286    0.300    0.346    0.367    0.406    0.430    0.480    1.198  9      9           26.06
+ss_1p08V_125C  1MHz    0.348    0.364    0.370    0.400    0.413    0.433    0.447    0.475    1.080  9      9           7.78
+ss_1p08V_125C  5MHz    0.308    0.328    0.337    0.370    0.381    0.403    0.416    0.448    1.080  9      9           11.24
+ss_1p08V_125C  50MHz   0.245    0.269    0.286    0.325    0.337    0.372    0.388    0.431    1.080  9      9           18.94
+ss_1p08V_125C  200MHz  0.204    0.232    0.251    0.301    0.325    0.368    0.395    0.451    1.056  9      9           28.05
+fs_1p20V_25C   1MHz    0.413    0.462    0.470    0.471    0.471    0.480    0.501    0.546    1.200  9      9           10.77
+fs_1p20V_25C   5MHz    0.380    0.434    0.442    0.443    0.444    0.455    0.478    0.524    1.200  9      9           13.32
+fs_1p20V_25C   50MHz   0.325    0.386    0.397    0.400    0.409    0.425    0.454    0.507    1.200  9      9           20.72
+fs_1p20V_25C   200MHz  0.287    0.346    0.363    0.367    0.393    0.421    0.459    0.534    1.190  9      8           30.39
+fs_1p08V_125C  1MHz    0.419    0.449    0.453    0.454    0.474    0.491    0.508    0.539    1.080  9      7           8.33
+fs_1p08V_125C  5MHz    0.379    0.416    0.420    0.422    0.440    0.456    0.479    0.512    1.080  9      8           10.93
+fs_1p08V_125C  50MHz   0.315    0.362    0.367    0.378    0.400    0.423    0.452    0.502    1.079  9      8           18.51
+fs_1p08V_125C  200MHz  0.272    0.318    0.330    0.354    0.382    0.419    0.457    0.554    1.036  8      7           27.92
+sf_1p20V_25C   1MHz    0.349    0.353    0.365    0.399    0.405    0.433    0.441    0.469    1.200  9      9           6.93
+sf_1p20V_25C   5MHz    0.315    0.325    0.337    0.375    0.379    0.409    0.417    0.446    1.200  9      9           8.88
+sf_1p20V_25C   50MHz   0.259    0.276    0.296    0.345    0.348    0.391    0.395    0.444    1.200  9      9           14.73
+sf_1p20V_25C   200MHz  0.217    0.233    0.267    0.324    0.339    0.391    0.409    0.472    1.200  9      9           22.98
+sf_1p08V_125C  1MHz    0.407    0.399    0.422    0.439    0.455    0.476    0.490    0.505    1.080  9      5           5.57
+sf_1p08V_125C  5MHz    0.320    0.324    0.345    0.378    0.393    0.425    0.439    0.474    1.080  9      9           7.01
+sf_1p08V_125C  50MHz   0.253    0.263    0.291    0.337    0.352    0.396    0.410    0.460    1.080  9      9           12.83
+sf_1p08V_125C  200MHz  0.205    0.216    0.264    0.316    0.348    0.398    0.428    0.487    1.077  9      9           21.46
+=============  ======  =======  =======  =======  =======  =======  =======  =======  =======  =====  =====  ==========  =====
 
 Columns 1 to 8 are high0 after each stage, in volts. The extracted chain
-keeps its data for all eight stages at 22 of the 24 conditions, and for seven
-at fs_1p08V_125C at 1 and 200 MHz, where stage 8 reaches vdd/2. Judged on
-peak0, sf_1p08V_125C at 1 MHz fails at stage 5, because the 0 rail peaks
-above vdd/2 outside the evaluation half-cycle.
+keeps its data for all eight stages at 23 of the 24 conditions, and for seven
+at fs_1p08V_125C at 200 MHz, where stage 8 reaches vdd/2. Judged on peak0,
+sf_1p08V_125C at 1 MHz fails at stage 5, because the 0 rail peaks above
+vdd/2 outside the evaluation half-cycle.
 
 =============  ======  =======  ====  =======  =======  =======  ======  ==========
 corner         clk     samples  lost  high0_1  high0_2  high0_3  low1_3  worst seed
 =============  ======  =======  ====  =======  =======  =======  ======  ==========
-tt_1p20V_25C   1MHz    30       0     0.406    0.428    0.441    1.200   27
-tt_1p20V_25C   5MHz    30       0     0.373    0.400    0.414    1.200   27
-tt_1p20V_25C   50MHz   30       0     0.319    0.349    0.372    1.199   27
-tt_1p20V_25C   200MHz  30       0     0.279    0.310    0.341    1.199   12
-ss_1p08V_125C  1MHz    30       0     0.369    0.385    0.401    1.080   2
-ss_1p08V_125C  5MHz    30       0     0.331    0.351    0.369    1.080   27
-ss_1p08V_125C  50MHz   30       0     0.270    0.292    0.322    1.079   12
-ss_1p08V_125C  200MHz  30       0     0.230    0.255    0.294    1.076   12
+tt_1p20V_25C   1MHz    30       0     0.405    0.427    0.440    1.200   27
+tt_1p20V_25C   5MHz    30       0     0.373    0.399    0.414    1.200   27
+tt_1p20V_25C   50MHz   30       0     0.318    0.348    0.371    1.200   27
+tt_1p20V_25C   200MHz  30       0     0.278    0.309    0.340    1.199   19
+ss_1p08V_125C  1MHz    30       0     0.369    0.385    0.400    1.080   27
+ss_1p08V_125C  5MHz    30       0     0.331    0.350    0.368    1.080   27
+ss_1p08V_125C  50MHz   30       0     0.269    0.291    0.321    1.079   12
+ss_1p08V_125C  200MHz  30       0     0.229    0.254    0.293    1.076   12
 =============  ======  =======  ====  =======  =======  =======  ======  ==========
 
 No mismatch sample lost its data within three stages. The worst 0 level
-after three stages was 0.441 V at tt and 1 MHz, against vdd/2 = 0.6 V.
+after three stages was 0.440 V at tt and 1 MHz, against vdd/2 = 0.6 V.
 
 Cause of the lost depth
 -----------------------

@@ -130,7 +130,7 @@ The revised plan came after the first drawing of pcd_buf had been measured. Case
    * - M1
      - The drawn cell lost its data at the fourth stage after extraction (third at ss and 5 MHz).
      - Transmission-gate outputs (MPY gated by A_N, MPYN by A), and a drawing that keeps the outputs and inputs off the CLK track and apart from each other.
-     - The extracted chain of doc/chain_study.rst (run of 2026-12-22): all eight stages kept at 22 of the 24 nominal conditions, seven at fs 1.08 V 125 °C at 1 and 200 MHz. By hand, not in CI (pending row plan:bench:chain_pcd/extracted).
+     - The extracted chain of doc/chain_study.rst (run of 2026-12-22, input pins 0.29 µm): all eight stages kept at 23 of the 24 nominal conditions, seven at fs 1.08 V 125 °C at 200 MHz. By hand, not in CI (pending row plan:bench:chain_pcd/extracted).
    * - M2
      - With mos_ss_mismatch and 30 seeds at ss and 50 MHz, a two-stage extracted chain lost its data in 10 of 30 samples.
      - 30 fixed-seed samples on a four-cell chain, none lost within three stages.
@@ -138,7 +138,7 @@ The revised plan came after the first drawing of pcd_buf had been measured. Case
    * - M3
      - A 12-cell block did not route: internal Metal2 and a Metal3 crossing blocked the pins, and the LEF clock pins included their Metal1 straps.
      - No cell Metal2 in the pin band, no Metal3 over a signal pin, clock pins as their Metal2 tracks alone, and a route probe before characterisation.
-     - Partly: the redrawn pcd_buf has neither, its LEF is written with pins only where they are labelled and the Via1 cuts as obstructions, and the template check fails a clock pin with any other layer (case clock_pin_strap in tests/test_template_check.py). The route probe and signoff's routed check are open (plan:block:route_probe, vireo:routed).
+     - The route probe (block/, built by ``make block`` in every CI run): 12 pcd_buf in two chains and 4 sg13g2_buf_1 on static nets, placed and routed by ORFS with the ihp-sg13g2 platform, clk and clkb from Metal2 block pins. Its detailed route ends with 0 violations, and signoff's routed check passes on it (DRC and LVS of the block, pcd_buf as now drawn). The template check counts a pin only where the technology LEF's Via1, a minimum-area Metal2 piece and Via2 fit clear of the cell's Metal2 and Metal3 on the block's grid (cases access_metal1, access_metal2 and access_metal3, each just inside and just past its spacing, in tests/test_template_check.py), and fails a clock pin with any other layer (case clock_pin_strap).
    * - V1
      - pcd_and2 and pcd_fa have no complementary input pin for a transmission-gate output.
      - Each output's pMOS side is a series and parallel network on the base-0 input pins, and the chain carries the deepest stack.

@@ -1,12 +1,3 @@
-"""Which grid crossings of a Metal1 pin take the router's via stack.
-
-A crossing of the pin's own rectangles counts where one of the technology
-LEF's single-cut Via1, centred on it, has its Metal1 clear of the cell's other
-Metal1, and one of its
-single-cut Via2 has its Metal3 clear of the cell's Metal3, with a Metal2 piece
-of the layer's minimum area holding both vias clear of the cell's Metal2. The
-piece grows along Metal2's routing direction and may slide along it.
-"""
 import math
 from types import SimpleNamespace
 
@@ -17,15 +8,25 @@ SKIPPED_BLOCKS = {"VIARULE", "SITE", "UNITS", "PROPERTYDEFINITIONS", "NONDEFAULT
 SLIDE = 5
 
 
-class TechError(Exception):
+class InputError(Exception):
     pass
+
+
+def read_lines(path):
+    try:
+        with open(path, encoding="utf-8") as stream:
+            return stream.read().splitlines()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}")
+    except UnicodeDecodeError:
+        raise InputError(f"{path} is not a text file")
 
 
 def nm(word, place):
     try:
         return round(float(word) * 1000)
     except ValueError:
-        raise TechError(f"{place}: {word!r} is not a number")
+        raise InputError(f"{place}: {word!r} is not a number")
 
 
 # technology lef
@@ -48,36 +49,29 @@ def statements(lines, path):
             yield start, pending
             pending = []
     if pending:
-        raise TechError(f"{path}:{start}: statement {' '.join(pending)!r} has no ';'")
+        raise InputError(f"{path}:{start}: statement {' '.join(pending)!r} has no ';'")
 
 
 def spacing_table(words, place):
     """SPACINGTABLE PARALLELRUNLENGTH p... WIDTH w s... as (prl list, [(w, [s...])])."""
     if len(words) < 3 or words[1].upper() != "PARALLELRUNLENGTH":
-        raise TechError(f"{place}: only a PARALLELRUNLENGTH spacing table is read")
+        raise InputError(f"{place}: only a PARALLELRUNLENGTH spacing table is read")
     rest = words[2:]
     split = [index for index, word in enumerate(rest) if word.upper() == "WIDTH"]
     if not split:
-        raise TechError(f"{place}: spacing table has no WIDTH row")
+        raise InputError(f"{place}: spacing table has no WIDTH row")
     prl = [nm(word, place) for word in rest[:split[0]]]
     rows = []
     for begin, end in zip(split, split[1:] + [len(rest)]):
         values = [nm(word, place) for word in rest[begin + 1:end]]
         if len(values) != len(prl) + 1:
-            raise TechError(f"{place}: spacing table row has {len(values) - 1} values for {len(prl)} lengths")
+            raise InputError(f"{place}: spacing table row has {len(values) - 1} values for {len(prl)} lengths")
         rows.append((values[0], values[1:]))
     return prl, rows
 
 
 def read_tech(path):
-    try:
-        with open(path, encoding="utf-8") as stream:
-            lines = stream.read().splitlines()
-    except OSError as error:
-        raise TechError(f"cannot read {path}: {error.strerror}")
-    except UnicodeDecodeError:
-        raise TechError(f"{path} is not a text file")
-
+    lines = read_lines(path)
     layers, vias = {}, {}
     block, closing = None, None
     for number, words in statements(lines, path):
@@ -102,14 +96,14 @@ def read_tech(path):
                 block = None
         elif key == "END":
             if words[1:] != [closing]:
-                raise TechError(f"{place}: {' '.join(words)!r} inside {closing}")
+                raise InputError(f"{place}: {' '.join(words)!r} inside {closing}")
             block = None
         elif isinstance(block, dict):
             if key == "LAYER" and len(words) == 2:
                 layer = words[1]
             elif key == "RECT":
                 if layer is None or len(words) != 5:
-                    raise TechError(f"{place}: cannot parse {' '.join(words)!r}")
+                    raise InputError(f"{place}: cannot parse {' '.join(words)!r}")
                 x1, y1, x2, y2 = (nm(word, place) for word in words[1:])
                 block.setdefault(layer, []).append(db.Box(x1, y1, x2, y2))
         else:
@@ -126,7 +120,7 @@ def read_tech(path):
             elif key == "SPACINGTABLE":
                 block.prl, block.rows = spacing_table(words, place)
     if block is not None:
-        raise TechError(f"{path}: file ends inside {closing}")
+        raise InputError(f"{path}: file ends inside {closing}")
     return layers, vias
 
 
@@ -141,13 +135,13 @@ class Rules:
     def __init__(self, layers, vias):
         for name in STACK:
             if name not in layers:
-                raise TechError(f"technology LEF has no layer {name}")
+                raise InputError(f"technology LEF has no layer {name}")
         m1, cut1, m2, cut2, m3 = (layers[name] for name in STACK)
         for layer in (m1, m2, m3):
             if layer.kind != "ROUTING" or layer.rows is None or layer.width is None:
-                raise TechError(f"technology LEF layer {layer.name} has no routing width or spacing")
+                raise InputError(f"technology LEF layer {layer.name} has no routing width or spacing")
         if m2.direction not in ("VERTICAL", "HORIZONTAL") or not m2.area:
-            raise TechError("technology LEF layer Metal2 has no direction or minimum area")
+            raise InputError("technology LEF layer Metal2 has no direction or minimum area")
         self.m1, self.m2, self.m3 = m1, m2, m3
         self.via1 = self.single_cut(vias, m1.name, cut1.name, m2.name)
         self.via2 = self.single_cut(vias, m2.name, cut2.name, m3.name)
@@ -161,7 +155,7 @@ class Rules:
                 found.append(SimpleNamespace(name=name, below=shapes[below][0], cut=shapes[cut][0],
                                              above=shapes[above][0]))
         if not found:
-            raise TechError(f"technology LEF has no single-cut via from {below} to {above}")
+            raise InputError(f"technology LEF has no single-cut via from {below} to {above}")
         return found
 
     def pieces(self, first, second):
@@ -196,22 +190,28 @@ def too_near(box, metal, layer):
     return False
 
 
+# a crossing takes the router's stack where a single-cut Via1 clears the other
+# Metal1, a single-cut Via2 clears the Metal3, and a minimum-area Metal2 piece
+# holding both, grown and slid along Metal2's direction, clears the Metal2
 def crossing(rules, point, other_m1, m2, m3):
     """None where a via stack fits at the point, else the set of what stopped it"""
     move = db.Trans(point.x, point.y)
     stops = set()
-    lower = []
-    for via in rules.via1:
-        if too_near(via.below.transformed(move), other_m1, rules.m1):
-            stops.add("the Via1 Metal1 pad is within spacing of other Metal1")
-        else:
-            lower.append(via.above.transformed(move))
-    upper = []
-    for via in rules.via2:
-        if too_near(via.above.transformed(move), m3, rules.m3):
-            stops.add("the Via2 Metal3 pad is within spacing of the cell's Metal3")
-        else:
-            upper.append(via.below.transformed(move))
+
+    def metal2_pads(vias, outer, metal, layer, stop):
+        """the Metal2 pads of the vias whose outer pad clears the metal"""
+        pads = []
+        for via in vias:
+            if too_near(getattr(via, outer).transformed(move), metal, layer):
+                stops.add(stop)
+            else:
+                pads.append((via.above if outer == "below" else via.below).transformed(move))
+        return pads
+
+    lower = metal2_pads(rules.via1, "below", other_m1, rules.m1,
+                        "the Via1 Metal1 pad is within spacing of other Metal1")
+    upper = metal2_pads(rules.via2, "above", m3, rules.m3,
+                        "the Via2 Metal3 pad is within spacing of the cell's Metal3")
     tried = set()
     for first in lower:
         for second in upper:

@@ -5,16 +5,12 @@ from types import SimpleNamespace
 
 import klayout.db as db
 
-from pin_access import Rules, TechError, crossing, read_tech
+from pin_access import InputError, Rules, crossing, read_lines, read_tech
 
 FAR = 10**9
 SIGNAL_LAYER = "Metal1"
 RAIL_USE = {"VSS": "GROUND", "VDD": "POWER"}
 GDS_HEADER = b"\x00\x06\x00\x02"
-
-
-class InputError(Exception):
-    pass
 
 
 def nm(value):
@@ -143,14 +139,7 @@ def lef_number(word, place):
 
 
 def read_lef(path):
-    try:
-        with open(path, encoding="utf-8") as stream:
-            lines = stream.read().splitlines()
-    except OSError as error:
-        raise InputError(f"cannot read {path}: {error.strerror}")
-    except UnicodeDecodeError:
-        raise InputError(f"{path} is not a text file")
-
+    lines = read_lines(path)
     macros = []
     state, closing = "top", None
     for number, line in enumerate(lines, 1):
@@ -530,7 +519,7 @@ def main(argv):
         layout = read_gds(argv[2])
         macro = read_lef(argv[3])
         rules = Rules(*read_tech(argv[4]))
-    except (InputError, TechError) as error:
+    except InputError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     return run(template, layout, macro, rules)

@@ -84,29 +84,29 @@ class Technology(unittest.TestCase):
         self.assertEqual(wide, [db.Box(-360, -105, 360, 105)])
 
     def test_missing_file(self):
-        with self.assertRaisesRegex(pin_access.TechError, "cannot read"):
+        with self.assertRaisesRegex(pin_access.InputError, "cannot read"):
             pin_access.read_tech(Path(self.scratch.name) / "absent.lef")
 
     def test_garbled_number(self):
-        with self.assertRaisesRegex(pin_access.TechError, "is not a number"):
+        with self.assertRaisesRegex(pin_access.InputError, "is not a number"):
             self.broken(self.text.replace("AREA      0.144", "AREA      0.1x4", 1))
 
     def test_truncated(self):
-        with self.assertRaisesRegex(pin_access.TechError, "file ends inside|has no ';'"):
+        with self.assertRaisesRegex(pin_access.InputError, "file ends inside|has no ';'"):
             self.broken(self.text[: self.text.index("END Metal2")])
 
     def test_no_metal2(self):
         text = self.text.replace("LAYER Metal2\n", "LAYER Metal9\n").replace("END Metal2", "END Metal9")
-        with self.assertRaisesRegex(pin_access.TechError, "has no layer Metal2"):
+        with self.assertRaisesRegex(pin_access.InputError, "has no layer Metal2"):
             self.broken(text)
 
     def test_no_single_cut_via(self):
-        with self.assertRaisesRegex(pin_access.TechError, "no single-cut via from Metal2 to Metal3"):
+        with self.assertRaisesRegex(pin_access.InputError, "no single-cut via from Metal2 to Metal3"):
             self.broken(self.text.replace("LAYER Via2 ;", "LAYER Via3 ;"))
 
     def test_spacing_row_count_mismatch(self):
         text = self.text.replace("WIDTH 0.39        0.21    0.24    0.24", "WIDTH 0.39        0.21    0.24", 1)
-        with self.assertRaisesRegex(pin_access.TechError, "2 values for 3 lengths"):
+        with self.assertRaisesRegex(pin_access.InputError, "2 values for 3 lengths"):
             self.broken(text)
 
 

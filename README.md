@@ -7,24 +7,24 @@ vireo-carry is a cell library for IHP SG13G2 at 1.2 V. It holds power-clocked DC
 | command | what it does |
 |---|---|
 | `make` | builds the library from source into build/: xschem netlists, Magic layouts (GDS) and LEF |
-| `make test` | runs the unit tests, rebuilds every view, runs the template check and `signoff run signoff/vireo.toml`, and prints signoff/pending |
+| `make test` | runs the unit tests, rebuilds every view, runs the template check, places and routes the block, runs `signoff run signoff/vireo.toml`, and prints signoff/pending |
 
 `make test` needs `signoff`, the sign-off command on this machine's PATH, which judges the drawn, model and specification checks. Only SIGNOFF PASS on the last line of its run is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and `make test` fails on SIGNOFF FAIL or SIGNOFF ERROR. CI runs `.ci/run`, which installs what is missing, sets PDK=ihp-sg13g2 and calls `make test`.
 
-Other tools are used where the machine has them: xschem 3.4.7, Magic 8.3 with the kit's tech file, KLayout with the kit's DRC deck, netgen, ngspice 45 with the kit's models. klayout-pex is not installed, so extraction is Magic's, through `signoff extract`. The kit's ngspice set-up needs PDK=ihp-sg13g2 (the machine's default is sky130A).
+Other tools are used where the machine has them: xschem 3.4.7, Magic 8.3 with the kit's tech file, KLayout with the kit's DRC deck, netgen, ngspice 45 with the kit's models, and OpenROAD with OpenROAD-flow-scripts and its ihp-sg13g2 platform in $FLOW_HOME (default /opt/orfs/flow). klayout-pex is not installed, so extraction is Magic's, through `signoff extract`. The kit's ngspice set-up needs PDK=ihp-sg13g2 (the machine's default is sky130A).
 
 ## Cells
 
 | cell | function | size | state |
 |---|---|---|---|
-| pcd_buf | Y = A·CLK, Y_N = A_N·CLK | 5.76 × 3.78 um, 12 sites | drawn; drc, lvs, pex, lef, abutment and original pass; keeps its data through extraction and mismatch (doc/chain_study.rst); not yet routed |
+| pcd_buf | Y = A·CLK, Y_N = A_N·CLK | 5.76 × 3.78 um, 12 sites | drawn; drc, lvs, pex, lef, abutment, original and routed pass; keeps its data through extraction and mismatch (doc/chain_study.rst); not yet characterised |
 | pcd_and2, pcd_fa, ifc_stl, sfa_1 | see the plan | | not drawn yet |
 
 ### pcd_buf
 
 | port | layer | direction | meaning |
 |---|---|---|---|
-| A, A_N | Metal1, x = 1.92 and 3.84 um | input | base-0 dual-rail data, moving with CLK |
+| A, A_N | Metal1, 0.29 um wide, x = 1.92 and 3.84 um | input | base-0 dual-rail data, moving with CLK |
 | CLK | Metal2 track, y = 2.94 um | input | power clock of the n-logic stage |
 | CLKB | Metal2 track, y = 0.84 um | input | power clock of the p-logic stage, opposite phase |
 | Y, Y_N | Metal1, x = 4.80 and 0.96 um | output | base-0 dual-rail result |
@@ -35,20 +35,39 @@ The p-logic stage (MPA, MPAN and the cross-coupled MNP, MNPN on CLKB) turns the 
 | figure | value | from |
 |---|---|---|
 | area | 21.77 um² | signoff run of 2026-12-22 |
-| wiring capacitance | 4.93 fF | `signoff extract` of 2026-12-22, Magic, capacitance only |
-| chain depth, extracted | all 8 stages kept at 22 of 24 nominal conditions, 7 at fs 1.08 V 125 °C at 1 and 200 MHz | `benches/chain_study.py --cell`, doc/chain_study.rst |
+| wiring capacitance | 5.01 fF | `signoff extract` of 2026-12-22, Magic, capacitance only |
+| chain depth, extracted | all 8 stages kept at 23 of 24 nominal conditions, 7 at fs 1.08 V 125 °C at 200 MHz | `benches/chain_study.py --cell`, doc/chain_study.rst |
 | mismatch, extracted | no sample of 30 lost within 3 stages, tt and ss at 1, 5, 50 and 200 MHz | same run |
+| route probe | 0 detailed-route violations at the fifth iteration; DRC and LVS of the block pass | `make block` and `signoff run` of 2026-12-22, doc/ci_budget.rst |
 
-The cell template is spec/template.toml: 3.78 um rows on CoreSite (0.48 um), rails, wells, taps and implants as sg13g2_stdcell, and two Metal2 clock tracks (CLKB at y = 0.84 um, CLK at y = 2.94 um) that stop 0.12 um inside each side of the cell, so that abutted cells of different clock phases never short. The router joins neighbouring tracks of one net. No other Metal2 enters the band of 0.31 um about either track. `layout/template_check.py` holds every cell to the template, and holds the LEF to clock pins that are their Metal2 tracks alone.
+The cell template is spec/template.toml: 3.78 um rows on CoreSite (0.48 um), rails, wells, taps and implants as sg13g2_stdcell, and two Metal2 clock tracks (CLKB at y = 0.84 um, CLK at y = 2.94 um) that stop 0.12 um inside each side of the cell, so that abutted cells of different clock phases never short. The router joins neighbouring tracks of one net. No other Metal2 enters the band of 0.31 um about either track. `layout/template_check.py` holds every cell to the template, and holds the LEF to clock pins that are their Metal2 tracks alone. It counts a signal pin only where, at a crossing of the block's routing grid (0.48 um in x, 0.42 um in y, from the cell origin), one of the kit technology LEF's single-cut Via1 has its Metal1 clear of the cell's other Metal1, and a Via2 and a Metal2 piece of the minimum area fit clear of the cell's Metal2 and Metal3 (layout/pin_access.py). The LEF's size, site and rails are judged by signoff's lef check.
+
+## Route probe
+
+block/ places and routes 12 pcd_buf in two chains of six (Y and Y_N into the next A and A_N) with two static chains of two sg13g2_buf_1 in the same rows, through OpenROAD-flow-scripts with the ihp-sg13g2 platform. `make block` runs the flow once from a clean folder under build/block/, prints each step's time and the detailed-route violations per iteration, and leaves 6_final.odb and 6_final.gds in build/block/cell/, which signoff's routed check reads.
+
+| setting | value | reason |
+|---|---|---|
+| die, core | 141.12 × 142.38 um, core from (20.16, 20.16) to (120.96, 122.22) um | the core corners on the routing grid; the platform's power ring wants a core of 100 um or more, 20 um inside the die |
+| track grid | 0.48 um in x, 0.42 um in y on Metal1 to Metal5 (block/tracks.tcl), layer adjustment 0.3 | the cells' own pitches; faster than the platform's make_tracks.tcl, which also routes clean (doc/ci_budget.rst) |
+| clk, clkb | Metal2 block pins at the bottom edge | the power clocks reach every CLK and CLKB track pin |
+| DONT_BUFFER_PORTS | 1 | no rail-powered buffer on a power clock or base-0 data net |
+| set_dont_touch | on clk, clkb and every base-0 data net, before floorplan repair (block/dont_touch.tcl) | on nets only: global_connect skips dont_touch instances and would leave their rails open |
+| SDC | no clock (block/vireo_block.sdc) | clk and clkb are power clocks |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells |
+| SKIP_REPORT_METRICS | 1 | report_metrics stops detailed placement with a Tcl domain error on this block |
+
+`make block GRID=platform` runs the same block on the platform's track grid, in build/block/platform/.
 
 ## Repository
 
 | folder | holds |
 |---|---|
 | xschem/ | schematics, symbols, xschemrc and the netlist rule |
-| layout/ | template.tcl, CELL.tcl, the Magic driver build.tcl, lef_cuts.py (adds the Via1 cuts to the LEF obstructions) and the template check |
+| layout/ | template.tcl, CELL.tcl, the Magic driver build.tcl, lef_cuts.py (adds the Via1 cuts to the LEF obstructions), the template check and pin_access.py |
 | spec/ | template.toml |
 | benches/ | SPICE benches, their post-processing and the chain study driver |
+| block/ | the route probe's netlist, SDC, ORFS configuration, flow Tcl and block.mk |
 | lef/ | committed LEF views, copied from build/lef by `make views` |
 | signoff/ | vireo.toml, the locked limits and pending |
 | tests/ | unit tests, cases/ (inputs written here), faults/ (planted patches) |
