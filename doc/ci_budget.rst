@@ -95,15 +95,17 @@ some placements. The cell grid routed that drawing clean (31 21 27 8 0).
 CI today
 --------
 
-========  ==========================================================  ==================
-step      what it runs                                                time, 8 cores
-========  ==========================================================  ==================
-unit      99 unit tests, two of them ngspice runs of the chain bench  27 s
-all       xschem netlist, Magic layout and LEF of pcd_buf             1 s
-template  template check on the committed and the built LEF           1 s
-signoff   ``signoff run signoff/vireo.toml``, with the fault          10 s
-========  ==========================================================  ==================
+========  ==========================================================  =======  =======
+step      what it runs                                                8 cores  2 cores
+========  ==========================================================  =======  =======
+unit      114 unit tests, two of them ngspice runs of the chain bench  27 s     24 s
+all       xschem netlist, Magic layout and LEF of pcd_buf             2 s      1 s
+template  template check on the committed and the built LEF           0 s      0 s
+block     the route probe (``make block``, cell grid)                 48 s     46 s
+signoff   ``signoff run signoff/vireo.toml``, with the fault          15 s     31 s
+========  ==========================================================  =======  =======
 
-These times are from ``make test`` after ``make clean``, on 2026-12-22. The
-whole of ``.ci/run`` on a fresh clone with an empty HOME took 35 s, and 37 s
-pinned to two cores (``taskset -c 0,1``), on the same day.
+These times are from ``.ci/run`` on a fresh clone of 2026-12-22 with an
+empty HOME, as its log prints them, once on all cores and once pinned to two
+(``taskset -c 0,1``). The whole run took 93 s and 103 s. On two cores the
+signoff step is led by abutment (28 s), drc (26 s) and routed (22 s).
