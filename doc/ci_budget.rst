@@ -98,7 +98,7 @@ CI today
 ========  ==========================================================  =======  =======
 step      what it runs                                                8 cores  2 cores
 ========  ==========================================================  =======  =======
-unit      114 unit tests, two of them ngspice runs of the chain bench  27 s     24 s
+unit      114 unit tests, two of them ngspice runs of the chain       27 s     24 s
 all       xschem netlist, Magic layout and LEF of pcd_buf             2 s      1 s
 template  template check on the committed and the built LEF           0 s      0 s
 block     the route probe (``make block``, cell grid)                 48 s     46 s
