@@ -3,7 +3,7 @@ GRID ?= cell
 
 BLOCK_RUN := $(BUILD)/block/$(GRID)
 BLOCK_RESULTS := $(BLOCK_RUN)/results/ihp-sg13g2/vireo_block/$(GRID)
-BLOCK_SOURCES := $(wildcard block/*.v block/*.sdc block/*.tcl block/*.mk)
+BLOCK_SOURCES := $(wildcard block/*.v block/*.sdc block/*.tcl block/*.mk block/*.py)
 
 # every make target of the flow reruns it from the start when the netlist is
 # given, so the flow runs once, from a clean folder
@@ -19,5 +19,6 @@ $(BLOCK_RUN)/6_final.odb: $(BLOCK_SOURCES) $(LAYOUTS) $(ABSTRACTS)
 	@echo "block: detailed-route violations per iteration:" \
 	  $$(sed -n 's/.*DRT-0199\]  *Number of violations = \([0-9]*\).*/\1/p' \
 	     $(BLOCK_RUN)/logs/ihp-sg13g2/vireo_block/$(GRID)/5_2_route.log)
+	$(PYTHON) block/netlist_check.py block/vireo_block.v $(BLOCK_RESULTS)/6_final.v
 	cp $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RUN)/6_final.gds
 	cp $(BLOCK_RESULTS)/6_final.odb $@

@@ -4,3 +4,9 @@
 foreach net [get_nets {clk clkb a0 a0_n a1 a1_n y0 y0_n y1 y1_n d0_* d1_*}] {
   set_dont_touch $net
 }
+
+# the placer removes buffers, so the static chains' nets are fixed too, to
+# keep the kit cells in the rows
+foreach net [get_nets {s0 s1 u0 u1 t0 t1}] {
+  set_dont_touch $net
+}

@@ -45,11 +45,13 @@ Route probe
 
 ``make block`` runs the route probe of block/ through OpenROAD-flow-scripts
 with the ihp-sg13g2 platform, once from a clean folder, and CI runs it in
-every ``make test``. The block is 12 pcd_buf and 4 sg13g2_buf_1, with 2,660
+every ``make test``. The block is 12 pcd_buf and 4 sg13g2_buf_1, with 2,653
 fill cells added, in a 100.8 × 102.06 µm core. Both track grids were run on
 the same netlist and floorplan on 2026-12-22, once on all eight cores and
-once pinned to two (``taskset -c 0,1 make block GRID=...``). The placements
-differ between the grids, because the placer is routability-driven.
+once pinned to two (``taskset -c 0,1 make block GRID=...``), and each result
+was judged by ``signoff run signoff/vireo.toml --only routed -D grid=...``.
+The placements differ between the grids, because the placer is
+routability-driven.
 
 ==================================  =========================  =========================
 \                                   cell grid                  platform grid
@@ -57,7 +59,7 @@ differ between the grids, because the placer is routability-driven.
 tracks                              0.48 × 0.42 µm, Metal1 to  make_tracks.tcl of the
                                     Metal5, adjustment 0.3     platform, adjustment 0.05
 ==================================  =========================  =========================
-route violations per iteration      16 12 10 3 0               45 30 32 0
+route violations per iteration      21 14 11 0                 12 8 7 0
 signoff routed (DRC and LVS)        pass                       pass
 ==================================  =========================  =========================
 
@@ -66,25 +68,24 @@ Step times from the flow's own logs, in seconds:
 ================  ============  ============  ============  ============
 step              cell, 8       cell, 2       platform, 8   platform, 2
 ================  ============  ============  ============  ============
-synthesis         0.6           0.5           0.6           0.5
-floorplan, pdn    1.2           1.3           1.3           1.6
-placement         1.8           1.8           1.9           2.5
-cts               2.6           2.4           2.6           2.5
-global route      1.9           1.4           3.3           9.4
-detailed route    3.0           2.7           4.7           12.6
-fill              0.6           0.5           0.5           0.7
-merge, report     3.1           5.2           2.8           3.8
-sum of steps      14.8          15.7          17.7          33.5
-wall time         42            43            44            64
+synthesis         0.5           0.5           0.6           0.6
+floorplan, pdn    1.2           1.4           1.2           1.1
+placement         1.8           1.6           1.9           1.6
+cts               3.7           2.5           2.7           2.3
+global route      2.1           1.7           3.4           7.5
+detailed route    3.1           3.6           4.6           8.4
+fill              0.7           0.6           0.6           0.5
+merge, report     3.2           3.9           3.1           3.0
+sum of steps      16.4          15.8          18.1          25.0
+wall time         43            42            44            49
 ================  ============  ============  ============  ============
 
-The wall time includes the flow's Makefile and the start of each tool, 26
-to 31 s, and for the first run a rebuild of pcd_buf's layout. The cell grid is
-the faster of the two clean grids: global and detailed routing took 4.1 s
-against 21.9 s on two cores, and 4.8 s against 8.0 s on eight. It is kept
-(block/tracks.tcl, block/fastroute.tcl). Both grids gave the same violation
-counts on two cores as on eight. signoff's routed check of the block takes
-about 12 s.
+The wall time includes the flow's Makefile and the start of each tool, 24 to
+27 s. The cell grid is the faster of the two clean grids: global and
+detailed routing took 5.3 s against 15.9 s on two cores, and 5.2 s against
+8.0 s on eight. It is kept (block/tracks.tcl, block/fastroute.tcl). Both
+grids gave the same violation counts on two cores as on eight. signoff's
+routed check of the block takes 10 to 14 s.
 
 Before the input pins of pcd_buf were widened from 0.16 to 0.29 µm, on a
 first floorplan with a 57.6 × 56.7 µm core, the platform grid stopped at

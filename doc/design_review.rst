@@ -23,7 +23,7 @@ The steps of pcd_buf are: 1 layout through the drawn checks, 2 the stage form an
      - high
      - ORFS buffers clk and clkb from the rails, and the routed check still passes.
      - DONT_BUFFER_PORTS = 1, set_dont_touch on clk, clkb and base-0 nets before repair, no SDC clock on them, and a netlist test on the final block.
-     - Open, step 5 (block netlist test and the clkb buffer fault).
+     - Partly: the route probe sets DONT_BUFFER_PORTS = 1, puts set_dont_touch on those nets before floorplan repair and defines no clock (tests/test_block.py reads the configuration), and block/netlist_check.py fails a final netlist with an added or missing instance or with clk or clkb on any pin but CLK or CLKB (tests/test_netlist_check.py, case buffer_on_clkb). The planted clkb buffer fault is open, step 5 (plan:fault:clkb_buffer).
    * - R3
      - high
      - A generator rewrites a committed view in place, so [[rebuilt]] compares a file with itself.
@@ -33,7 +33,7 @@ The steps of pcd_buf are: 1 layout through the drawn checks, 2 the stage form an
      - high
      - CI exceeds 60 minutes on two cores at 7 x 7 grids for every cell.
      - 4 x 4 grids for clocked cells, many points per ngspice session, benches only inside signoff, and a measured CI budget.
-     - Partly: doc/ci_budget.rst holds the measured chain study runs of step 2. The whole budget is open, step 5. CI prints each step's time from step 1.
+     - Partly: doc/ci_budget.rst holds the measured chain study runs of step 2, the route probe on both grids and today's CI on eight and two cores. The whole budget is open, step 5. CI prints each step's time from step 1, and each flow step's time from the route probe.
    * - R5
      - high
      - A planted layout fault changes no file that signoff reads, so LVS passes on the old GDS.

@@ -38,26 +38,28 @@ The p-logic stage (MPA, MPAN and the cross-coupled MNP, MNPN on CLKB) turns the 
 | wiring capacitance | 5.01 fF | `signoff extract` of 2026-12-22, Magic, capacitance only |
 | chain depth, extracted | all 8 stages kept at 23 of 24 nominal conditions, 7 at fs 1.08 V 125 °C at 200 MHz | `benches/chain_study.py --cell`, doc/chain_study.rst |
 | mismatch, extracted | no sample of 30 lost within 3 stages, tt and ss at 1, 5, 50 and 200 MHz | same run |
-| route probe | 0 detailed-route violations at the fifth iteration; DRC and LVS of the block pass | `make block` and `signoff run` of 2026-12-22, doc/ci_budget.rst |
+| route probe | 0 detailed-route violations at the fourth iteration; DRC and LVS of the block pass | `make block` and `signoff run` of 2026-12-22, doc/ci_budget.rst |
 
 The cell template is spec/template.toml: 3.78 um rows on CoreSite (0.48 um), rails, wells, taps and implants as sg13g2_stdcell, and two Metal2 clock tracks (CLKB at y = 0.84 um, CLK at y = 2.94 um) that stop 0.12 um inside each side of the cell, so that abutted cells of different clock phases never short. The router joins neighbouring tracks of one net. No other Metal2 enters the band of 0.31 um about either track. `layout/template_check.py` holds every cell to the template, and holds the LEF to clock pins that are their Metal2 tracks alone. It counts a signal pin only where, at a crossing of the block's routing grid (0.48 um in x, 0.42 um in y, from the cell origin), one of the kit technology LEF's single-cut Via1 has its Metal1 clear of the cell's other Metal1, and a Via2 and a Metal2 piece of the minimum area fit clear of the cell's Metal2 and Metal3 (layout/pin_access.py). The LEF's size, site and rails are judged by signoff's lef check.
 
 ## Route probe
 
-block/ places and routes 12 pcd_buf in two chains of six (Y and Y_N into the next A and A_N) with two static chains of two sg13g2_buf_1 in the same rows, through OpenROAD-flow-scripts with the ihp-sg13g2 platform. `make block` runs the flow once from a clean folder under build/block/, prints each step's time and the detailed-route violations per iteration, and leaves 6_final.odb and 6_final.gds in build/block/cell/, which signoff's routed check reads.
+block/ places and routes 12 pcd_buf in two chains of six (Y and Y_N into the next A and A_N) with two static chains of two sg13g2_buf_1 in the same rows, through OpenROAD-flow-scripts with the ihp-sg13g2 platform. `make block` runs the flow once from a clean folder under build/block/, prints each step's time and the detailed-route violations per iteration, and leaves 6_final.odb and 6_final.gds in build/block/cell/, which signoff's routed check reads. Before that, block/netlist_check.py requires the flow's final netlist to hold exactly the instances of block/vireo_block.v, with the same masters and fill cells aside, and clk and clkb to reach only CLK and CLKB pins.
 
 | setting | value | reason |
 |---|---|---|
 | die, core | 141.12 × 142.38 um, core from (20.16, 20.16) to (120.96, 122.22) um | the core corners on the routing grid; the platform's power ring wants a core of 100 um or more, 20 um inside the die |
 | track grid | 0.48 um in x, 0.42 um in y on Metal1 to Metal5 (block/tracks.tcl), layer adjustment 0.3 | the cells' own pitches; faster than the platform's make_tracks.tcl, which also routes clean (doc/ci_budget.rst) |
 | clk, clkb | Metal2 block pins at the bottom edge | the power clocks reach every CLK and CLKB track pin |
+| data and static pins | Metal3 at the left and right edges, y = 60.48 to 68.04 um, the static chains' pins among the data pins (block/io.tcl) | the placer then puts the kit cells in the rows of the pcd_buf chains |
 | DONT_BUFFER_PORTS | 1 | no rail-powered buffer on a power clock or base-0 data net |
 | set_dont_touch | on clk, clkb and every base-0 data net, before floorplan repair (block/dont_touch.tcl) | on nets only: global_connect skips dont_touch instances and would leave their rails open |
+| set_dont_touch | on the static chains' nets | the placer's buffer removal took the four sg13g2_buf_1 out otherwise |
 | SDC | no clock (block/vireo_block.sdc) | clk and clkb are power clocks |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells |
 | SKIP_REPORT_METRICS | 1 | report_metrics stops detailed placement with a Tcl domain error on this block |
 
-`make block GRID=platform` runs the same block on the platform's track grid, in build/block/platform/.
+`make block GRID=platform` runs the same block on the platform's track grid, in build/block/platform/, and `signoff run signoff/vireo.toml --only routed -D grid=platform` judges it.
 
 ## Repository
 
