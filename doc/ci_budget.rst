@@ -99,14 +99,14 @@ CI today
 ========  ==========================================================  =======  =======
 step      what it runs                                                8 cores  2 cores
 ========  ==========================================================  =======  =======
-unit      114 unit tests, two of them ngspice runs of the chain       27 s     24 s
-all       xschem netlist, Magic layout and LEF of pcd_buf             2 s      1 s
-template  template check on the committed and the built LEF           0 s      0 s
-block     the route probe (``make block``, cell grid)                 48 s     46 s
-signoff   ``signoff run signoff/vireo.toml``, with the fault          15 s     31 s
+unit      120 unit tests, two of them ngspice runs of the chain       25 s     23 s
+all       xschem netlist, Magic layout and LEF of pcd_buf             1 s      1 s
+template  template check on the committed and the built LEF           0 s      1 s
+block     the route probe (``make block``, cell grid)                 41 s     40 s
+signoff   ``signoff run signoff/vireo.toml``, with the fault          13 s     28 s
 ========  ==========================================================  =======  =======
 
 These times are from ``.ci/run`` on a fresh clone of 2026-12-22 with an
 empty HOME, as its log prints them, once on all cores and once pinned to two
-(``taskset -c 0,1``). The whole run took 93 s and 103 s. On two cores the
-signoff step is led by abutment (28 s), drc (26 s) and routed (22 s).
+(``taskset -c 0,1``). The whole run took 81 s and 93 s. On two cores the
+signoff step is led by routed (26 s), drc (22 s) and abutment (21 s).
