@@ -138,7 +138,7 @@ The revised plan came after the first drawing of pcd_buf had been measured. Case
    * - M3
      - A 12-cell block did not route: internal Metal2 and a Metal3 crossing blocked the pins, and the LEF clock pins included their Metal1 straps.
      - No cell Metal2 in the pin band, no Metal3 over a signal pin, clock pins as their Metal2 tracks alone, and a route probe before characterisation.
-     - The route probe (block/, built by ``make block`` in every CI run): 12 pcd_buf in two chains and 4 sg13g2_buf_1 on static nets, placed and routed by ORFS with the ihp-sg13g2 platform, clk and clkb from Metal2 block pins. Its detailed route ends with 0 violations, and signoff's routed check passes on it (DRC and LVS of the block, pcd_buf as now drawn). The template check counts a pin only where the technology LEF's Via1, a minimum-area Metal2 piece and Via2 fit clear of the cell's Metal2 and Metal3 on the block's grid (cases access_metal1, access_metal2 and access_metal3, each just inside and just past its spacing, in tests/test_template_check.py), and fails a clock pin with any other layer (case clock_pin_strap).
+     - The route probe (block/, built by ``make block`` in every CI run): 12 pcd_buf in two chains and 4 sg13g2_buf_1 on static nets, placed and routed by ORFS with the ihp-sg13g2 platform, clk and clkb from Metal2 block pins. Its detailed route ends with 0 violations, and signoff's routed check passes on it (DRC and LVS of the block, pcd_buf as now drawn). The template check counts a pin only where the technology LEF's Via1, a minimum-area Metal2 piece and Via2 fit clear of the cell's Metal2 and Metal3 on the block's grid (cases access_metal1, access_metal2 and access_metal3, each just inside and just past its spacing, in tests/test_template_check.py), and fails a clock pin with any other layer (case clock_pin_strap). Run on the first drawing, rebuilt from the project's history on 2026-12-22, the check fails Y and Y_N at every crossing (the Metal3 crossing, and the internal Metal2 at some), fails both clock pins for their Metal1 straps, and passes A and A_N at one crossing of three.
    * - V1
      - pcd_and2 and pcd_fa have no complementary input pin for a transmission-gate output.
      - Each output's pMOS side is a series and parallel network on the base-0 input pins, and the chain carries the deepest stack.
