@@ -4,6 +4,7 @@ import sys
 
 FILL = re.compile(r"sg13g2_fill_\d+$")
 POWER_CLOCKS = {"clk": "CLK", "clkb": "CLKB"}
+CLOCK_PINS = {pin: net for net, pin in POWER_CLOCKS.items()}
 DECLARATIONS = {"input", "output", "inout", "wire", "supply0", "supply1", "tri"}
 NAME = r"(\\\S+|[A-Za-z_][\w$]*)"
 INSTANCE = re.compile(rf"{NAME}\s+{NAME}\s*\((.*)\)", re.S)
@@ -92,7 +93,7 @@ def compare(source, final):
         for pin, net in sorted(pins.items()):
             if net in POWER_CLOCKS and pin != POWER_CLOCKS[net]:
                 problems.append(f"{net} reaches pin {pin} of {name} ({master})")
-            elif pin in POWER_CLOCKS.values() and net != {v: k for k, v in POWER_CLOCKS.items()}[pin]:
+            elif pin in CLOCK_PINS and net != CLOCK_PINS[pin]:
                 problems.append(f"pin {pin} of {name} ({master}) is on {net}")
     return problems
 
