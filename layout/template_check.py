@@ -96,7 +96,6 @@ def read_template(path):
         t.layers[name] = tuple(pair)
 
     t.height = length(table, "row.height")
-    t.site = text(table, "row.site")
     t.site_width = length(table, "row.site_width")
     t.x_pitch = length(table, "grid.x_pitch")
     t.y_pitch = length(table, "grid.y_pitch")

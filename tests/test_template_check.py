@@ -199,7 +199,7 @@ class TemplateCheck(unittest.TestCase):
 
     def test_template_missing_key(self):
         text = TEMPLATE.read_text()
-        for key, pattern in (("clock.clearance", r"\nclearance = .*"), ("row.site", r"\nsite = .*"),
+        for key, pattern in (("clock.clearance", r"\nclearance = .*"), ("row.height", r"\nheight = .*"),
                              ("layers.metal2_pin", r"\nmetal2_pin = .*")):
             with self.subTest(key=key):
                 result, _, _ = self.broken_template("missing.toml", re.sub(pattern, "", text, count=1))
