@@ -46,7 +46,7 @@ block: $(BUILD)/block/$(GRID)/6_final.odb
 
 signoff: netlist gds lef block
 	@mkdir -p $(BUILD)
-	$(SIGNOFF) run signoff/vireo.toml 2>&1 | tee $(BUILD)/signoff.log; \
+	$(SIGNOFF) run signoff/vireo.toml -D grid=$(GRID) 2>&1 | tee $(BUILD)/signoff.log; \
 	  status=$${PIPESTATUS[0]}; \
 	  if grep -Eq '^SIGNOFF (FAIL|ERROR)' $(BUILD)/signoff.log; then exit 1; fi; \
 	  tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
