@@ -8,13 +8,22 @@ export FLOW_HOME ?= /opt/orfs/flow
 TECH_LEF := $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
 
 CELLS := pcd_buf
+KIT_CELLS := sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_xor2_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C
 BUILD := build
+WORKERS ?= $(shell nproc)
 
 NETLISTS := $(CELLS:%=$(BUILD)/spice/%.spice)
 LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
 ABSTRACTS := $(CELLS:%=$(BUILD)/lef/%.lef)
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+KIT_EXTRACTED := $(KIT_CELLS:%=$(BUILD)/extracted/%.spice)
+LIBERTY := $(CORNERS:%=$(BUILD)/lib/vireo_%.lib)
+KIT_LIBERTY := $(CORNERS:%=$(BUILD)/lib/kitref_%.lib)
+VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+CHARACTERISER := char/char.tcl char/cells.tcl char/liberty.tcl char/measure.tcl char/sim.tcl
 
-.PHONY: all netlist gds lef views unit template block signoff pending test clean
+.PHONY: all netlist gds lef char views unit template block signoff pending test clean
 
 all: netlist gds lef
 
@@ -26,9 +35,29 @@ include xschem/netlist.mk
 include layout/layout.mk
 include block/block.mk
 
-views: lef
-	mkdir -p lef
+char: $(LIBERTY) $(KIT_LIBERTY) $(VERILOG)
+
+$(EXTRACTED): $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice
+	$(SIGNOFF) extract signoff/vireo.toml $*
+
+$(KIT_EXTRACTED) &:
+	$(SIGNOFF) extract signoff/kitref.toml $(KIT_CELLS)
+
+$(BUILD)/lib/vireo_%.lib: $(EXTRACTED) $(CHARACTERISER) signoff/vireo.toml lef/pcd_buf.lef
+	tclsh char/char.tcl signoff/vireo.toml $* $@ -workers $(WORKERS)
+
+$(BUILD)/lib/kitref_%.lib: $(KIT_EXTRACTED) $(CHARACTERISER) signoff/kitref.toml
+	tclsh char/char.tcl signoff/kitref.toml $* $@ -workers $(WORKERS)
+
+$(VERILOG): $(BUILD)/lib/vireo_typ_1p20V_25C.lib char/verilog.tcl
+	rm -rf $(BUILD)/verilog
+	tclsh char/verilog.tcl $< $(BUILD)/verilog
+
+views: lef char
+	mkdir -p lef lib verilog
 	for cell in $(CELLS); do cp $(BUILD)/lef/$$cell.lef lef/$$cell.lef; done
+	cp $(LIBERTY) $(KIT_LIBERTY) lib/
+	cp $(VERILOG) verilog/
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
@@ -44,13 +73,17 @@ template: gds lef
 
 block: $(BUILD)/block/$(GRID)/6_final.odb
 
-signoff: netlist gds lef block
+# the library's run, then the kit cells' run that holds the characteriser
+# to the kit's own tables
+signoff: netlist gds lef char block
 	@mkdir -p $(BUILD)
-	$(SIGNOFF) run signoff/vireo.toml -D grid=$(GRID) 2>&1 | tee $(BUILD)/signoff.log; \
-	  status=$${PIPESTATUS[0]}; \
-	  if grep -Eq '^SIGNOFF (FAIL|ERROR)' $(BUILD)/signoff.log; then exit 1; fi; \
-	  tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
-	  exit $$status
+	@status=0; for config in vireo kitref; do \
+	  if [ $$config = vireo ]; then define="-D grid=$(GRID)"; else define=; fi; \
+	  $(SIGNOFF) run signoff/$$config.toml $$define 2>&1 | tee $(BUILD)/signoff_$$config.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	  if grep -Eq '^SIGNOFF (FAIL|ERROR)' $(BUILD)/signoff_$$config.log; then status=1; fi; \
+	  tail -n 1 $(BUILD)/signoff_$$config.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -58,7 +91,7 @@ pending:
 
 # every step runs, so one failure still shows the rest and the pending list
 test:
-	@status=0; for step in unit all template block signoff; do \
+	@status=0; for step in unit all char template block signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || { status=1; echo "step $$step failed"; }; \
 	  echo "step $$step took $$(( $$(date +%s) - start )) s"; \

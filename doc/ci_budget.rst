@@ -4,8 +4,8 @@ CI budget
 CI must end within 60 minutes on a two-core machine. The budget is kept as
 run counts times run times measured on this machine, and CI's log prints the
 time of each step. This page holds what has been measured so far. The whole
-budget, with characterisation, the benches, every fault and the library's
-block, comes with the routed block of pcd_buf.
+budget, with the benches, every fault and the library's block, comes with
+the routed block of pcd_buf.
 
 Chain bench
 -----------
@@ -39,6 +39,32 @@ Schematic study
 The width search and the comparison of the two stage forms run only by hand
 and never in CI. On four workers the search took 8 min 22 s for 432 runs and
 its screen 5 min 43 s for 288 runs (doc/chain_study.rst).
+
+Characterisation
+----------------
+
+``make char`` characterises pcd_buf for the library and the four kit cells
+for the reference configuration, each at both corners (doc/characterisation.rst).
+Every arc is one ngspice session over all its table points. It was timed on
+2026-12-23 from an empty build/lib, once with eight workers and once pinned
+to two cores with two (``taskset -c 0,1 make char WORKERS=2``). Both gave
+identical Liberty files.
+
+==============================  ==================================  ========  =======  =======
+configuration and corner        sessions                            points    8 cores  2 cores
+==============================  ==================================  ========  =======  =======
+vireo, typ_1p20V_25C            1 arc (pcd_buf), 1 leakage          16, 3     5.6 s    5.0 s
+vireo, slow_1p08V_125C          1 arc (pcd_buf), 1 leakage          16, 3     6.8 s    5.1 s
+kitref, typ_1p20V_25C           8 arcs (4 kit cells), 4 leakage     448, 12   37.8 s   52.1 s
+kitref, slow_1p08V_125C         8 arcs (4 kit cells), 4 leakage     448, 12   25.9 s   58.7 s
+==============================  ==================================  ========  =======  =======
+
+The times are the characteriser's own, as it prints them. The whole ``make
+char`` took 77 s on eight cores and 2 min 2 s on two. A clocked point is a transient of two clock
+cycles. A static point is one rising and one falling input edge. The kit
+cells' time is led by sg13g2_xor2_1, whose four arc sessions (two inputs,
+two side states) take 55 to 66 s of ngspice at each corner. On eight cores
+those four sessions set the wall time, so more workers do not help.
 
 Route probe
 -----------

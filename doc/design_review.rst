@@ -28,12 +28,12 @@ The steps of pcd_buf are: 1 layout through the drawn checks, 2 the stage form an
      - high
      - A generator rewrites a committed view in place, so [[rebuilt]] compares a file with itself.
      - Generators write only under build/. ``make views`` copies into lef/, lib/ and verilog/, and CI never runs it.
-     - Layout and LEF now: ``[[rebuilt]]`` pairs lef/*.lef with build/lef/*.lef in the signoff run. Liberty and Verilog pairs are open, step 3.
+     - ``[[rebuilt]]`` entries pair lef/*.lef, lib/vireo_*.lib and verilog/*.v (signoff/vireo.toml) and lib/kitref_*.lib (signoff/kitref.toml) with their build/ twins, which ``make char`` writes in every CI run. The fault stale_liberty (tests/faults/stale_liberty.py raises the first delay table of the committed typical Liberty by 10 %) must fail rebuilt in every signoff run of signoff/vireo.toml.
    * - R4
      - high
      - CI exceeds 60 minutes on two cores at 7 x 7 grids for every cell.
      - 4 x 4 grids for clocked cells, many points per ngspice session, benches only inside signoff, and a measured CI budget.
-     - Partly: doc/ci_budget.rst holds the measured chain study runs of step 2, the route probe on both grids and today's CI on eight and two cores. The whole budget is open, step 5. CI prints each step's time from step 1, and each flow step's time from the route probe.
+     - Partly: the characteriser runs every point of an arc in one ngspice session, with 4 x 4 grids for clocked cells (char/char.tcl), and prints its time for each cell and corner in CI's log. doc/ci_budget.rst holds the measured chain study runs of step 2, the route probe on both grids, the characterisation and today's CI on eight and two cores. The whole budget is open, step 5. CI prints each step's time from step 1, and each flow step's time from the route probe.
    * - R5
      - high
      - A planted layout fault changes no file that signoff reads, so LVS passes on the old GDS.
@@ -63,7 +63,7 @@ The steps of pcd_buf are: 1 layout through the drawn checks, 2 the stage form an
      - medium
      - Data-pin arcs of clocked cells could not be stimulated with CLK held high.
      - Liberty function f(data)·CLK with arcs from CLK and every data pin, characterised with the data pair moving with CLK, and an own arc bench for the rising arcs.
-     - Open, step 3.
+     - pcd_buf's Liberty has function (A&CLK) and (A_N&CLK) with arcs from CLK and from each data pin, characterised with the data pair moving with CLK (char/char.tcl, doc/characterisation.rst). With pcd_buf's legal expression, vectors and stated swing in signoff/vireo.toml, signoff's logic, liberty and arcs checks pass at both corners, the falling Y arcs simulated with data and CLK together. The arcs that signoff notes as not simulated (the rising arcs and every Y_N arc) and the A_N capacitance are held by benches/arcs_pcd_buf under the spec row pcd_buf_arcs, with tests/test_arcs_pcd_buf.py.
    * - R11
      - medium
      - The first cell's issue held about three issues of work.

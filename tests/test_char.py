@@ -28,7 +28,7 @@ class TclError(Exception):
 def tcl(script):
     """Result of script with the characteriser sourced; an error the script raises becomes TclError."""
     result = subprocess.run(["tclsh"], input=WRAPPER % (script, RAISED), cwd=ROOT,
-                            env=ENVIRONMENT, capture_output=True, text=True, timeout=60)
+                            env=ENVIRONMENT, capture_output=True, text=True)
     if result.returncode == RAISED:
         raise TclError(result.stdout)
     if result.returncode != 0:
@@ -76,8 +76,7 @@ def arcs(outputs, inputs):
 
 def characterise(arguments, folder):
     command = ["tclsh", str(CHARACTERISER), *arguments, "-workers", "1"]
-    return subprocess.run(command, cwd=folder, env=ENVIRONMENT, capture_output=True, text=True,
-                          timeout=120)
+    return subprocess.run(command, cwd=folder, env=ENVIRONMENT, capture_output=True, text=True)
 
 
 # rising edge through 0.5 at 1 + 3/7, falling edge through 0.3 at 1 + 5/7

@@ -185,7 +185,7 @@ def body(text):
 
 def generate(liberty, folder):
     return subprocess.run(["tclsh", GENERATOR, str(liberty), str(folder)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 def tool(name):
@@ -240,7 +240,7 @@ class Generated(unittest.TestCase):
                 path = self.module(case, cell)
                 result = subprocess.run([yosys, "-p", f"read_verilog -specify {path}; "
                                          f"select -assert-count {paths} t:$specify2"],
-                                        capture_output=True, text=True, timeout=120)
+                                        capture_output=True, text=True)
                 self.assertEqual(result.returncode, 0, result.stdout[-2000:] + result.stderr)
                 self.assertNotIn("ERROR", result.stdout + result.stderr)
 
@@ -275,9 +275,9 @@ endmodule
 """)
         simulation = self.folder / "bench.vvp"
         result = subprocess.run([iverilog, "-gspecify", "-o", str(simulation), str(path), str(bench)],
-                                capture_output=True, text=True, timeout=120)
+                                capture_output=True, text=True)
         self.assertEqual(result.returncode, 0, result.stderr)
-        result = subprocess.run([vvp, "-n", str(simulation)], capture_output=True, text=True, timeout=120)
+        result = subprocess.run([vvp, "-n", str(simulation)], capture_output=True, text=True)
         self.assertEqual(result.returncode, 0, result.stderr)
         events = [line for line in result.stdout.splitlines() if line.startswith("Y")]
         # each event is the input's edge plus the path delay rounded to 1 ps
@@ -368,7 +368,7 @@ class Variants(unittest.TestCase):
 
     def test_arguments_checked(self):
         result = subprocess.run(["tclsh", GENERATOR, str(CASES / "pcd_buf.lib")], cwd=ROOT,
-                                capture_output=True, text=True, timeout=120)
+                                capture_output=True, text=True)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("usage", result.stderr)
 

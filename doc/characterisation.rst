@@ -1,0 +1,122 @@
+Characterisation
+================
+
+The Liberty and Verilog views of the library are written by the project's
+characteriser, char/char.tcl, from ngspice runs on the netlists that
+``signoff extract`` writes (build/extracted/CELL.spice). The same
+characteriser runs on the kit's sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1
+and sg13g2_xor2_1, extracted from the kit's own layout, so that signoff's
+reference check can hold its method to the kit's tables. Those files,
+lib/kitref_*.lib, are the kit-cell side of every later comparison.
+
+::
+
+    tclsh char/char.tcl CONFIG CORNER OUTPUT -workers N
+    tclsh char/verilog.tcl build/lib/vireo_typ_1p20V_25C.lib build/verilog
+
+``make char`` runs both configurations at both corners with one worker per
+core and writes build/lib/ and build/verilog/. ``make views`` copies them into
+lib/ and verilog/.
+
+Method
+------
+
+The characteriser reads the corners, the cell list and the input edge from
+the signoff configuration that it is given (signoff/vireo.toml or
+signoff/kitref.toml, with their locked limits). Each job is one arc of one
+cell at one corner. It writes one deck, and ngspice runs every table point
+of the arc in that session (alterparam, reset and tran in a control loop),
+writing each point's vectors to a file that the characteriser measures. Jobs
+run in a pool, one ngspice process with one thread in its own folder per
+worker. The models are the kit's cornerMOSlv.lib sections mos_tt and mos_ss,
+read through the kit's .spiceinit.
+
+=====================  ============================================  ============================================
+item                   static cells (kit reference)                  clocked cells (pcd)
+=====================  ============================================  ============================================
+transition index       0.0186 to 2.5074 ns, the kit's 7 points       1.0242, 4.0967, 40.967, 204.83 ns
+load index             0.001, 0.008, 0.0234 to 0.3 pF, 8 points      0.001, 0.005, 0.015, 0.04 pF
+input edge             straight ramp                                 ``[models] waveform``: the rising half of a
+                                                                     cosine in 16 steps
+stimulus               one input rises and falls, side inputs held   the data pair moves with CLK, A in one cycle
+                       at each state that makes the output follow    and A_N in the next, CLKB is vdd − CLK
+delay, slew            50 % of vdd, 20 to 80 %                       50 % of vdd, 20 to 80 %
+internal power         energy from VDD over each input edge, less    energy that the clk and clkb sources deliver
+                       leakage and the load's C·vdd² where the       over each of their edges, smallest load,
+                       output rises                                  both data states averaged
+pin capacitance        charge from the input's source over each      the same, CLK's taken back to no load from
+                       edge over vdd, second transition, smallest    the two smallest loads
+                       load
+leakage                power from VDD at each input state            power from VDD at the base state and at
+                                                                     both evaluation states
+=====================  ============================================  ============================================
+
+A transition index of a clocked cell is the 20 to 80 % time of a sinusoidal
+power clock, (acos(−0.6) − acos(0.6))/π/(2f), at 200, 50, 5 and 1 MHz, so
+the largest is also the cells' max_transition. Every input edge is the
+configuration's waveform scaled until its own 20 to 80 % time equals the
+index, which is how signoff drives the same edge. Where a pin pair has
+several side states (sg13g2_xor2_1), each state gets a timing group with
+``when`` and the plain group holds the slowest of them.
+
+pcd_buf's function is Y = (A&CLK) and Y_N = (A_N&CLK), with arcs from CLK and
+from the data pin. A data pin moves only with CLK, so each data arc is the
+same run as the CLK arc, timed from the data pin's own 50 % crossing. CLKB
+carries its capacitance and internal power and has no arc. The rise plus
+fall internal power of CLK and CLKB is the net energy per cycle from both
+clock sources, and a negative entry is energy that a source takes back.
+
+The kit's template has seven loads. With them, signoff's arcs check found
+sg13g2_nand2_1's B to Y rising delay and slew at the slow corner 10.8 % and
+10.0 % off ngspice between table points (0.95 ns, 12.2 fF), where delay
+bends with load. A load of 0.008 pF was added, and every item passed.
+
+Results
+-------
+
+From ``make char`` and ``signoff run`` of 2026-12-23 (the committed lib/
+files). Both corners of both configurations were characterised twice, with
+two and with eight workers, and gave identical files.
+
+==================================================  ==================  ====================
+pcd_buf                                             typ_1p20V_25C       slow_1p08V_125C
+==================================================  ==================  ====================
+CLK to Y delay, rise and fall (4.0967 ns, 5 fF)     0.639, 0.406 ns     1.125, 1.326 ns
+Y rise transition (4.0967 ns, 5 fF)                 4.11 ns             4.13 ns
+capacitance of A, A_N                               2.33, 2.27 fF       2.26, 2.20 fF
+capacitance of CLK, CLKB                            3.77, 7.37 fF       3.82, 7.34 fF
+clock energy per cycle, 200, 50, 5, 1 MHz           0.524, 0.239,       0.693, 0.335,
+                                                    0.079, 0.083 fJ     0.088, −0.017 fJ
+leakage from VDD, base and evaluation               0.011, 0.303 pW     53.5, 503.9 pW
+==================================================  ==================  ====================
+
+The clock energy is taken with 1 fF on each output. At the slow corner and
+1 MHz the clocks take back slightly more than they deliver, because VDD's
+well leakage over a 1 µs cycle exceeds the cell's own clock energy.
+
+=========================================  =====================================================
+check                                      result
+=========================================  =====================================================
+signoff logic, vireo                       pass at both corners, with pcd_buf's legal
+                                           expression, vectors and stated swing
+signoff liberty, vireo                     pass: OpenSTA and Yosys read both files, pins, area,
+                                           senses and arcs agree, specify delays in range
+signoff arcs, vireo                        pass: falling Y arcs, A, CLK and CLKB capacitance,
+                                           leakage; the rest is noted as not simulated
+benches/arcs_pcd_buf (spec row             every timing value of Y and Y_N and the A and A_N
+pcd_buf_arcs)                              capacitances at 4.0967 ns and 5 fF
+signoff reference, kitref                  median error 2.55 % (typ) and 2.03 % (slow) of 2,240
+                                           entries; sg13g2_inv_1 furthest at 6.08 % and 4.37 %
+signoff logic, liberty, arcs, kitref       pass
+tests/test_inv_hand.py                     cell_fall and rise_transition of sg13g2_inv_1 at
+                                           0.0186 ns and 0.3 pF against a hand-written deck:
+                                           −0.09 % and 0.0 %
+=========================================  =====================================================
+
+Without a stated swing, signoff's logic check fails pcd_buf at both corners:
+the losing output reaches 0.228 V (typ) and 0.179 V (slow) in a 5.4 ns step,
+above 10 % of vdd. pcd_buf's levels in signoff/vireo.toml state the swing of
+the extracted chain at the slow corner (doc/chain_study.rst). When the same
+levels also drive A and A_N, the logic check still passes, but the arcs
+differ from the tables, which are characterised with rail-to-rail inputs, so
+the inputs are driven rail to rail.

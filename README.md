@@ -7,7 +7,7 @@ vireo-carry is a cell library for IHP SG13G2 at 1.2 V. It holds power-clocked DC
 | command | what it does |
 |---|---|
 | `make` | builds the library from source into build/: xschem netlists, Magic layouts (GDS) and LEF |
-| `make test` | runs the unit tests, rebuilds every view, runs the template check, places and routes the block, runs `signoff run signoff/vireo.toml`, and prints signoff/pending |
+| `make test` | runs the unit tests, rebuilds every view, characterises the library and the kit's reference cells, runs the template check, places and routes the block, runs `signoff run signoff/vireo.toml` and then `signoff run signoff/kitref.toml`, and prints signoff/pending |
 
 `make test` needs `signoff`, the sign-off command on this machine's PATH, which judges the drawn, model and specification checks. Only SIGNOFF PASS on the last line of its run is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and `make test` fails on SIGNOFF FAIL or SIGNOFF ERROR. CI runs `.ci/run`, which installs what is missing, sets PDK=ihp-sg13g2 and calls `make test`.
 
@@ -17,7 +17,7 @@ Other tools are used where the machine has them: xschem 3.4.7, Magic 8.3 with th
 
 | cell | function | size | state |
 |---|---|---|---|
-| pcd_buf | Y = A·CLK, Y_N = A_N·CLK | 5.76 × 3.78 um, 12 sites | drawn; drc, lvs, pex, lef, abutment, original and routed pass; keeps its data through extraction and mismatch (doc/chain_study.rst); not yet characterised |
+| pcd_buf | Y = A·CLK, Y_N = A_N·CLK | 5.76 × 3.78 um, 12 sites | drawn and characterised; drc, lvs, pex, lef, abutment, original, routed, logic, liberty and arcs pass; keeps its data through extraction and mismatch (doc/chain_study.rst) |
 | pcd_and2, pcd_fa, ifc_stl, sfa_1 | see the plan | | not drawn yet |
 
 ### pcd_buf
@@ -39,8 +39,15 @@ The p-logic stage (MPA, MPAN and the cross-coupled MNP, MNPN on CLKB) turns the 
 | chain depth, extracted | all 8 stages kept at 23 of 24 nominal conditions, 7 at fs 1.08 V 125 °C at 200 MHz | `benches/chain_study.py --cell`, doc/chain_study.rst |
 | mismatch, extracted | no sample of 30 lost within 3 stages, tt and ss at 1, 5, 50 and 200 MHz | same run |
 | route probe | 0 detailed-route violations at the fourth iteration; DRC and LVS of the block pass | `make block` and `signoff run` of 2026-12-22, doc/ci_budget.rst |
+| CLK to Y delay at 50 MHz (4.0967 ns) and 5 fF | 0.639 ns rising, 0.406 ns falling (typ); 1.125 and 1.326 ns (slow) | lib/vireo_*.lib, `make char` of 2026-12-23, doc/characterisation.rst |
+| clock energy per cycle, smallest load | 0.52 fJ at 200 MHz to 0.08 fJ at 1 MHz (typ) | same |
+| stated swing | highest 0 0.48 V, lowest 1 vdd − 0.03 V on Y and Y_N | pcd_buf's levels in signoff/vireo.toml, from doc/chain_study.rst (slow corner) |
 
 The cell template is spec/template.toml: 3.78 um rows on CoreSite (0.48 um), rails, wells, taps and implants as sg13g2_stdcell, and two Metal2 clock tracks (CLKB at y = 0.84 um, CLK at y = 2.94 um) that stop 0.12 um inside each side of the cell, so that abutted cells of different clock phases never short. The router joins neighbouring tracks of one net. No other Metal2 enters the band of 0.31 um about either track. `layout/template_check.py` holds every cell to the template, and holds the LEF to clock pins that are their Metal2 tracks alone. It counts a signal pin only where, at a crossing of the block's routing grid (0.48 um in x, 0.42 um in y, from the cell origin), one of the kit technology LEF's single-cut Via1 has its Metal1 clear of the cell's other Metal1, and a Via2 and a Metal2 piece of the minimum area fit clear of the cell's Metal2 and Metal3 (layout/pin_access.py). The LEF's size, site and rails are judged by signoff's lef check.
+
+## Characterisation
+
+`make char` runs the project's characteriser, char/char.tcl, on the netlists of `signoff extract`, and writes build/lib/vireo_typ_1p20V_25C.lib and build/lib/vireo_slow_1p08V_125C.lib for the library, build/lib/kitref_*.lib for the kit's sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1 and sg13g2_xor2_1, and build/verilog/pcd_buf.v from the typical Liberty. Clocked cells are characterised with the data pair moving with CLK on a 4 × 4 grid whose transitions are those of a sinusoidal power clock at 200, 50, 5 and 1 MHz. signoff/kitref.toml holds the characteriser to the kit's own tables. The method and results are in doc/characterisation.rst.
 
 ## Route probe
 
@@ -70,9 +77,10 @@ block/ places and routes 12 pcd_buf in two chains of six (Y and Y_N into the nex
 | spec/ | template.toml |
 | benches/ | SPICE benches, their post-processing and the chain study driver |
 | block/ | the route probe's netlist, SDC, ORFS configuration, flow Tcl and block.mk |
-| lef/ | committed LEF views, copied from build/lef by `make views` |
-| signoff/ | vireo.toml, the locked limits and pending |
+| char/ | the characteriser (char.tcl, with the cell descriptions, decks, measurements and Liberty writer beside it) and the Verilog generator verilog.tcl |
+| lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, copied from build/ by `make views` |
+| signoff/ | vireo.toml for the library, kitref.toml for the kit's reference cells, the locked limits and pending |
 | tests/ | unit tests, cases/ (inputs written here), faults/ (planted patches) |
-| doc/ | design_review.rst, chain_study.rst, ci_budget.rst |
+| doc/ | design_review.rst, chain_study.rst, characterisation.rst, ci_budget.rst |
 
-Everything generated goes into build/, which is never committed. `make views` refreshes the committed LEF after a layout change, and CI never runs it.
+Everything generated goes into build/, which is never committed. `make views` refreshes the committed LEF, Liberty and Verilog after a change to a layout, a netlist or the characteriser, and CI never runs it. signoff's rebuilt check fails a committed view that differs from the one just built.
