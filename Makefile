@@ -11,7 +11,8 @@ CELLS := pcd_buf
 KIT_CELLS := sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_xor2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 BUILD := build
-WORKERS ?= $(shell nproc)
+# nproc alone would follow OMP_NUM_THREADS, which CI sets to 1 for ngspice
+WORKERS ?= $(shell env -u OMP_NUM_THREADS nproc)
 
 NETLISTS := $(CELLS:%=$(BUILD)/spice/%.spice)
 LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
