@@ -75,8 +75,9 @@ Results
 -------
 
 From ``make char`` and ``signoff run`` of 2026-12-23 (the committed lib/
-files). Both corners of both configurations were characterised twice, with
-two and with eight workers, and gave identical files.
+files, and the CI runs of doc/ci_budget.rst). Both corners of both
+configurations were characterised with one, two and eight workers, and every
+run gave identical files.
 
 ==================================================  ==================  ====================
 pcd_buf                                             typ_1p20V_25C       slow_1p08V_125C
@@ -103,8 +104,10 @@ signoff liberty, vireo                     pass: OpenSTA and Yosys read both fil
                                            senses and arcs agree, specify delays in range
 signoff arcs, vireo                        pass: falling Y arcs, A, CLK and CLKB capacitance,
                                            leakage; the rest is noted as not simulated
-benches/arcs_pcd_buf (spec row             every timing value of Y and Y_N and the A and A_N
-pcd_buf_arcs)                              capacitances at 4.0967 ns and 5 fF
+benches/arcs_pcd_buf (spec row             pass: 0 misses at both corners over the 16 timing
+pcd_buf_arcs)                              values of Y and Y_N (worst 0.10 %, 1.26 ps) and the
+                                           A and A_N capacitances (ratios 0.999 to 1.000), at
+                                           4.0967 ns and 5 fF
 signoff reference, kitref                  median error 2.55 % (typ) and 2.03 % (slow) of 2,240
                                            entries; sg13g2_inv_1 furthest at 6.08 % and 4.37 %
 signoff logic, liberty, arcs, kitref       pass

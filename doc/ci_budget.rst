@@ -45,23 +45,24 @@ Characterisation
 
 ``make char`` characterises pcd_buf for the library and the four kit cells
 for the reference configuration, each at both corners (doc/characterisation.rst).
-Every arc is one ngspice session over all its table points. It was timed on
-2026-12-23 from an empty build/lib, once with eight workers and once pinned
-to two cores with two (``taskset -c 0,1 make char WORKERS=2``). Both gave
-identical Liberty files.
+Every arc is one ngspice session over all its table points, and ``make char``
+runs one worker per core. The times below are from the two CI runs of
+2026-12-23 under "CI today", with eight workers and with two. Both runs gave
+the committed Liberty files exactly.
 
 ==============================  ==================================  ========  =======  =======
 configuration and corner        sessions                            points    8 cores  2 cores
 ==============================  ==================================  ========  =======  =======
-vireo, typ_1p20V_25C            1 arc (pcd_buf), 1 leakage          16, 3     5.6 s    5.0 s
-vireo, slow_1p08V_125C          1 arc (pcd_buf), 1 leakage          16, 3     6.8 s    5.1 s
-kitref, typ_1p20V_25C           8 arcs (4 kit cells), 4 leakage     448, 12   37.8 s   52.1 s
-kitref, slow_1p08V_125C         8 arcs (4 kit cells), 4 leakage     448, 12   25.9 s   58.7 s
+vireo, typ_1p20V_25C            1 arc (pcd_buf), 1 leakage          16, 3     5.2 s    5.2 s
+vireo, slow_1p08V_125C          1 arc (pcd_buf), 1 leakage          16, 3     5.2 s    5.7 s
+kitref, typ_1p20V_25C           8 arcs (4 kit cells), 4 leakage     448, 12   25.7 s   58.3 s
+kitref, slow_1p08V_125C         8 arcs (4 kit cells), 4 leakage     448, 12   25.3 s   54.5 s
 ==============================  ==================================  ========  =======  =======
 
-The times are the characteriser's own, as it prints them. The whole ``make
-char`` took 77 s on eight cores and 2 min 2 s on two. A clocked point is a transient of two clock
-cycles. A static point is one rising and one falling input edge. The kit
+The times are the characteriser's own, as it prints them. The char step, with
+extraction and the Verilog generator, took 65 s on eight cores and 126 s on
+two. A clocked point is a transient of two clock cycles. A static point is
+one rising and one falling input edge. The kit
 cells' time is led by sg13g2_xor2_1, whose four arc sessions (two inputs,
 two side states) take 55 to 66 s of ngspice at each corner. On eight cores
 those four sessions set the wall time, so more workers do not help.
@@ -125,14 +126,19 @@ CI today
 ========  ==========================================================  =======  =======
 step      what it runs                                                8 cores  2 cores
 ========  ==========================================================  =======  =======
-unit      120 unit tests, two of them ngspice runs of the chain       25 s     23 s
+unit      272 unit tests, with ngspice runs of the chain and of the   33 s     32 s
+          sg13g2_inv_1 hand deck
 all       xschem netlist, Magic layout and LEF of pcd_buf             1 s      1 s
+char      extraction, both configurations at both corners, Verilog    65 s     126 s
 template  template check on the committed and the built LEF           0 s      1 s
 block     the route probe (``make block``, cell grid)                 41 s     40 s
-signoff   ``signoff run signoff/vireo.toml``, with the fault          13 s     28 s
+signoff   ``signoff run`` of signoff/vireo.toml with its two faults,  18 s     42 s
+          then of signoff/kitref.toml
 ========  ==========================================================  =======  =======
 
-These times are from ``.ci/run`` on a fresh clone of 2026-12-22 with an
+These times are from ``.ci/run`` on a fresh clone of 2026-12-23 with an
 empty HOME, as its log prints them, once on all cores and once pinned to two
-(``taskset -c 0,1``). The whole run took 81 s and 93 s. On two cores the
-signoff step is led by routed (26 s), drc (22 s) and abutment (21 s).
+(``taskset -c 0,1``). The whole run took 2 min 39 s and 4 min 2 s. On two
+cores the library's signoff run is led by routed (33 s), arcs (29 s),
+abutment (28 s) and spec (27 s, the arc bench at both corners), which run
+side by side, and the kit reference run takes 6 s.
