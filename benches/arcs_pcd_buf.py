@@ -55,15 +55,6 @@ def crossing(time, values, level, start, stop, direction):
     return float(time[before] + share * (time[after] - time[before]))
 
 
-def integral(time, values, start, stop):
-    """Trapezoidal integral of values over [start, stop], with the ends interpolated."""
-    inside = (time > start) & (time < stop)
-    points = numpy.concatenate(([start], time[inside], [stop]))
-    samples = numpy.concatenate(([numpy.interp(start, time, values)], values[inside],
-                                 [numpy.interp(stop, time, values)]))
-    return float(numpy.sum(numpy.diff(points) * (samples[1:] + samples[:-1]) / 2))
-
-
 def edges(time, clk, vdd):
     """Start and end of each evaluation half-cycle, where clk is at or above vdd/2."""
     high = clk >= vdd / 2
@@ -151,8 +142,8 @@ def measure(vectors, vdd):
     capacitances = {}
     for pin, _ in DATA_PINS:
         before, middle, after = cycles[pin]
-        capacitances[pin, "rise"] = integral(time, currents[pin], before, middle) / vdd * 1e15
-        capacitances[pin, "fall"] = -integral(time, currents[pin], middle, after) / vdd * 1e15
+        capacitances[pin, "rise"] = chain_pcd.integral(time, currents[pin], before, middle) / vdd * 1e15
+        capacitances[pin, "fall"] = -chain_pcd.integral(time, currents[pin], middle, after) / vdd * 1e15
     return values, transitions, capacitances
 
 
