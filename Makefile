@@ -44,7 +44,7 @@ $(EXTRACTED): $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/spice/%.sp
 $(KIT_EXTRACTED) &:
 	$(SIGNOFF) extract signoff/kitref.toml $(KIT_CELLS)
 
-$(BUILD)/lib/vireo_%.lib: $(EXTRACTED) $(CHARACTERISER) signoff/vireo.toml lef/pcd_buf.lef
+$(BUILD)/lib/vireo_%.lib: $(EXTRACTED) $(CHARACTERISER) signoff/vireo.toml $(CELLS:%=lef/%.lef)
 	tclsh char/char.tcl signoff/vireo.toml $* $@ -workers $(WORKERS)
 
 $(BUILD)/lib/kitref_%.lib: $(KIT_EXTRACTED) $(CHARACTERISER) signoff/kitref.toml
