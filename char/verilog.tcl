@@ -1,6 +1,6 @@
 package require Tcl 8.6
 
-namespace eval liberty {
+namespace eval reader {
     variable text ""
     variable newlines {}
     variable tokens {}
@@ -11,19 +11,19 @@ proc fail {message} {
     return -code error -errorcode VERILOG $message
 }
 
-proc liberty::line {position} {
+proc reader::line {position} {
     variable newlines
     return [expr {[lsearch -integer -sorted -bisect $newlines [expr {$position - 1}]] + 2}]
 }
 
-proc liberty::fail_at {position message} {
+proc reader::fail_at {position message} {
     fail "line [line $position]: $message"
 }
 
 # tokens
 # Every character lands in some match, so a stray one comes out as a single-character token
 # that no rule below accepts.
-proc liberty::tokenize {} {
+proc reader::tokenize {} {
     variable text
     variable newlines
     variable tokens
@@ -60,13 +60,13 @@ proc liberty::tokenize {} {
     lappend tokens end "" [string length $text]
 }
 
-proc liberty::peek {} {
+proc reader::peek {} {
     variable tokens
     variable next
     return [lindex $tokens [expr {3 * $next}]]
 }
 
-proc liberty::wanted {kind} {
+proc reader::wanted {kind} {
     switch -- $kind {
         word {return "a name"}
         string {return "a string"}
@@ -75,7 +75,7 @@ proc liberty::wanted {kind} {
     }
 }
 
-proc liberty::found {kind value} {
+proc reader::found {kind value} {
     switch -- $kind {
         string {
             if {[string length $value] > 40} {
@@ -88,7 +88,7 @@ proc liberty::found {kind value} {
     }
 }
 
-proc liberty::take {args} {
+proc reader::take {args} {
     variable tokens
     variable next
     lassign [lrange $tokens [expr {3 * $next}] [expr {3 * $next + 2}]] kind value position
@@ -107,7 +107,7 @@ proc liberty::take {args} {
 # group:     name (args) { statements }
 # attribute: name : value ;
 # complex:   name (args) ;
-proc liberty::statement {} {
+proc reader::statement {} {
     lassign [take word] - name position
     lassign [take : (] kind
     if {$kind eq ":"} {
@@ -142,7 +142,7 @@ proc liberty::statement {} {
     return [list group $name $arguments $body $position]
 }
 
-proc liberty::parse {content} {
+proc reader::parse {content} {
     variable text $content
     variable next 0
     tokenize
@@ -155,7 +155,7 @@ proc liberty::parse {content} {
 }
 
 # queries on parsed groups
-proc liberty::groups {group type} {
+proc reader::groups {group type} {
     set found {}
     foreach item [lindex $group 3] {
         if {[lindex $item 0] eq "group" && [lindex $item 1] eq $type} {
@@ -165,7 +165,7 @@ proc liberty::groups {group type} {
     return $found
 }
 
-proc liberty::items {group kind name} {
+proc reader::items {group kind name} {
     set found {}
     foreach item [lindex $group 3] {
         if {[lindex $item 0] eq $kind && [lindex $item 1] eq $name} {
@@ -176,7 +176,7 @@ proc liberty::items {group kind name} {
 }
 
 # value of a simple attribute, or the default when it is absent
-proc liberty::attribute {group name args} {
+proc reader::attribute {group name args} {
     set found [items $group attribute $name]
     if {[llength $found] > 1} {
         fail_at [lindex $found 1 end] "$name given twice"
@@ -190,12 +190,12 @@ proc liberty::attribute {group name args} {
     fail_at [lindex $group end] "[describe $group] has no $name"
 }
 
-proc liberty::describe {group} {
+proc reader::describe {group} {
     return "[lindex $group 1] ([join [lindex $group 2] {, }])"
 }
 
 # tables
-proc liberty::numbers {text position what} {
+proc reader::numbers {text position what} {
     set numbers {}
     foreach field [split $text ,] {
         set field [string trim $field]
@@ -207,7 +207,7 @@ proc liberty::numbers {text position what} {
     return $numbers
 }
 
-proc liberty::templates {library} {
+proc reader::templates {library} {
     set templates {}
     foreach item [lindex $library 3] {
         if {[lindex $item 0] eq "group" && [string match *_template [lindex $item 1]]} {
@@ -218,7 +218,7 @@ proc liberty::templates {library} {
 }
 
 # indices come from the table itself, else from its template
-proc liberty::table {templates group} {
+proc reader::table {templates group} {
     set position [lindex $group end]
     set name [lindex $group 2 0]
     set template {}
@@ -289,7 +289,7 @@ proc liberty::table {templates group} {
 }
 
 # every table in the file is checked, read or not
-proc liberty::check_tables {templates group} {
+proc reader::check_tables {templates group} {
     foreach item [lindex $group 3] {
         if {[lindex $item 0] ne "group"} continue
         if {[string match *_template [lindex $item 1]]} continue
@@ -484,7 +484,7 @@ proc logic::translate {expression inputs} {
 
 # verilog module of one cell
 proc place {group text} {
-    return "line [liberty::line [lindex $group end]]: $text"
+    return "line [reader::line [lindex $group end]]: $text"
 }
 
 proc verilog_name {name} {
@@ -492,20 +492,20 @@ proc verilog_name {name} {
 }
 
 proc cell_module {library cell source} {
-    set templates [liberty::templates $library]
+    set templates [reader::templates $library]
     set name [lindex $cell 2 0]
     set where [place $cell "cell $name"]
     if {[llength [lindex $cell 2]] != 1 || ![verilog_name $name]} {
         fail "$where: the cell name is not a Verilog name"
     }
     foreach type {bus bundle} {
-        if {[llength [liberty::groups $cell $type]]} {
+        if {[llength [reader::groups $cell $type]]} {
             fail "$where: $type groups are not handled"
         }
     }
 
     # pins
-    set pins [liberty::groups $cell pin]
+    set pins [reader::groups $cell pin]
     if {![llength $pins]} {
         fail "$where: no pins"
     }
@@ -522,11 +522,11 @@ proc cell_module {library cell source} {
         if {$pin_name in $ports} {
             fail "$here: pin given twice"
         }
-        set direction [liberty::attribute $pin direction ""]
+        set direction [reader::attribute $pin direction ""]
         switch -- $direction {
             input {
                 lappend inputs $pin_name
-                if {[llength [liberty::groups $pin timing]]} {
+                if {[llength [reader::groups $pin timing]]} {
                     fail "$here: timing on an input is not handled"
                 }
             }
@@ -544,7 +544,7 @@ proc cell_module {library cell source} {
     set seen {}
     foreach {output pin} $outputs {
         set here [place $pin "cell $name, pin $output"]
-        set function [liberty::attribute $pin function ""]
+        set function [reader::attribute $pin function ""]
         if {$function eq ""} {
             fail "$here: output without function"
         }
@@ -555,19 +555,19 @@ proc cell_module {library cell source} {
         }
         lappend assigns "  assign $output = $expression;"
 
-        foreach timing [liberty::groups $pin timing] {
+        foreach timing [reader::groups $pin timing] {
             set here [place $timing "cell $name, timing of $output"]
-            set type [liberty::attribute $timing timing_type combinational]
+            set type [reader::attribute $timing timing_type combinational]
             if {$type ne "combinational"} {
                 fail "$here: timing_type $type is not handled"
             }
-            set related [regexp -all -inline {\S+} [liberty::attribute $timing related_pin ""]]
+            set related [regexp -all -inline {\S+} [reader::attribute $timing related_pin ""]]
             if {![llength $related]} {
                 fail "$here: no related_pin"
             }
             set condition ""
-            set when [liberty::attribute $timing when ""]
-            if {[llength [liberty::items $timing attribute when]]} {
+            set when [reader::attribute $timing when ""]
+            if {[llength [reader::items $timing attribute when]]} {
                 try {
                     set condition [logic::translate $when $inputs]
                 } trap VERILOG message {
@@ -576,11 +576,11 @@ proc cell_module {library cell source} {
             }
             set delays {}
             foreach table {cell_rise cell_fall} {
-                set found [liberty::groups $timing $table]
+                set found [reader::groups $timing $table]
                 if {[llength $found] != 1} {
                     fail "$here: [llength $found] $table tables, expected one"
                 }
-                lassign [liberty::table $templates [lindex $found 0]] indices values
+                lassign [reader::table $templates [lindex $found 0]] indices values
                 if {[llength $indices] != 2} {
                     fail "$here: $table has [llength $indices] indices, expected index_1 and index_2"
                 }
@@ -638,14 +638,14 @@ proc main {arguments} {
     }
 
     if {[catch {
-        set library [liberty::parse $content]
-        set unit [liberty::attribute $library time_unit 1ns]
+        set library [reader::parse $content]
+        set unit [reader::attribute $library time_unit 1ns]
         if {$unit ne "1ns"} {
             fail "time_unit is $unit, the modules are written in 1ns"
         }
-        liberty::check_tables [liberty::templates $library] $library
+        reader::check_tables [reader::templates $library] $library
         set modules {}
-        foreach cell [liberty::groups $library cell] {
+        foreach cell [reader::groups $library cell] {
             set name [lindex $cell 2 0]
             if {[dict exists $modules $name]} {
                 fail "[place $cell "cell $name"]: given twice"
