@@ -29,12 +29,6 @@ class ArcError(Exception):
     pass
 
 
-def vector(vectors, name):
-    if name not in vectors:
-        raise ArcError(f"vector {name} is missing from the raw file")
-    return numpy.asarray(vectors[name], dtype=float)
-
-
 def crossing(time, values, level, start, stop, direction):
     """Time of the first crossing of level in [start, stop] in the given direction, interpolated."""
     inside = numpy.flatnonzero((time >= start) & (time <= stop))
@@ -84,15 +78,15 @@ def level_at(time, values, moment):
 
 def measure(vectors, vdd):
     """ngspice timing in ns keyed by (output, related pin, kind), input transitions, and data-pin capacitances in fF."""
-    time = vector(vectors, "time")
+    time = chain_pcd.vector(vectors, "time")
     if len(time) < 2 or numpy.any(numpy.diff(time) <= 0):
         raise ArcError("time is not strictly increasing")
-    supply = vector(vectors, "v(vdd)")
+    supply = chain_pcd.vector(vectors, "v(vdd)")
     if numpy.max(numpy.abs(supply - vdd)) > 1e-6 * vdd:
         raise ArcError(f"v(vdd) is not the corner's vdd of {vdd:g} V")
 
-    signals = {pin: vector(vectors, f"v({pin.lower()})") for pin in ("CLK", "A", "A_N", "Y", "Y_N")}
-    currents = {pin: vector(vectors, f"i({source})") for pin, source in DATA_PINS}
+    signals = {pin: chain_pcd.vector(vectors, f"v({pin.lower()})") for pin in ("CLK", "A", "A_N", "Y", "Y_N")}
+    currents = {pin: chain_pcd.vector(vectors, f"i({source})") for pin, source in DATA_PINS}
     halves = edges(time, signals["CLK"], vdd)
     bounds = windows(time, halves)
 
