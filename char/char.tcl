@@ -198,14 +198,14 @@ proc static_points {transitions loads span} {
 }
 
 # static arc job: the input rises at start and falls at middle
-proc static_job {cell description corner netlist arc points waveform} {
+proc static_job {cell corner netlist arc points waveform} {
     set vdd [dict get $corner vdd]
     set ports [read_ports $netlist $cell]
     set input [dict get $arc input]
     set output [dict get $arc output]
     set lines [sim::header "$cell [dict get $arc input] to $output" $corner $netlist]
     lappend lines ".param load=1e-15 edge=1e-9 start=0.2e-9 middle=10e-9"
-    lappend lines "vinput [string tolower $input] 0 [input_source $waveform $vdd]"
+    lappend lines "vinput [string tolower $input] 0 [edge_source $waveform $vdd {start 1 middle 0}]"
     dict for {pin value} [dict get $arc side] {
         lappend lines "vside_$pin [string tolower $pin] 0 [expr {$value ? $vdd : 0}]"
     }
@@ -215,19 +215,6 @@ proc static_job {cell description corner netlist arc points waveform} {
     lappend lines {*}[sim::control $points $vectors]
     set name "$cell.[dict get $arc output].$input.[side_name [dict get $arc side]]"
     return [dict create name $name cell $cell deck $lines arc $arc points $points]
-}
-
-# the input's edges scale with each point, so the source is written from
-# parameters that alterparam sets
-proc input_source {waveform vdd} {
-    set rise {}
-    set fall {}
-    foreach point $waveform {
-        lassign $point share_time share
-        lappend rise "{start+$share_time*edge}" [sim::number [expr {$share * $vdd}]]
-        lappend fall "{middle+$share_time*edge}" [sim::number [expr {(1 - $share) * $vdd}]]
-    }
-    return "pwl(0 0 [join $rise { }] [join $fall { }])"
 }
 
 proc side_name {side} {
@@ -250,8 +237,9 @@ proc measure_static {table point arc vdd} {
     set supply [measure::vector $table i(vvdd)]
     set source [measure::vector $table i(vinput)]
     set supplies [lrepeat [llength $times] $vdd]
-    set inputs $input
-    dict with point {}
+    set middle [dict get $point middle]
+    set stop [dict get $point stop]
+    set load [dict get $point load]
     set level [expr {[dict get $thresholds delay] * $vdd}]
     set lower [dict get $thresholds lower]
     set upper [dict get $thresholds upper]
@@ -297,7 +285,9 @@ proc clocked_points {frequencies loads span} {
     return $points
 }
 
-proc clocked_source {waveform vdd edges {invert 0}} {
+# a source that follows the waveform's edges, each starting at an
+# expression of the parameters that alterparam sets for every point
+proc edge_source {waveform vdd edges {invert 0}} {
     set level [expr {$invert ? $vdd : 0}]
     set points [list 0 $level]
     foreach {start rising} $edges {
@@ -309,7 +299,7 @@ proc clocked_source {waveform vdd edges {invert 0}} {
             if {!$rising} {
                 set share [expr {1.0 - $share}]
             }
-            lappend points "{$start*edge+$share_time*edge}" [sim::number [expr {$share * $vdd}]]
+            lappend points "{$start+$share_time*edge}" [sim::number [expr {$share * $vdd}]]
         }
     }
     return "pwl([join $points { }])"
@@ -325,11 +315,12 @@ proc clocked_job {cell description corner netlist points waveform} {
     lappend lines ".param load=1e-15 edge=1e-9"
 
     # edges in units of the edge length: cycle one from 1, cycle two from 5
-    set both {1 1 3 0 5 1 7 0}
-    lappend lines "vclock $clock 0 [clocked_source $waveform $vdd $both]"
-    lappend lines "vclockb $clockb 0 [clocked_source $waveform $vdd $both 1]"
-    lappend lines "vtrue [string tolower $true] 0 [clocked_source $waveform $vdd {1 1 3 0}]"
-    lappend lines "vcomplement [string tolower $complement] 0 [clocked_source $waveform $vdd {5 1 7 0}]"
+    set first {1*edge 1 3*edge 0}
+    set second {5*edge 1 7*edge 0}
+    lappend lines "vclock $clock 0 [edge_source $waveform $vdd [concat $first $second]]"
+    lappend lines "vclockb $clockb 0 [edge_source $waveform $vdd [concat $first $second] 1]"
+    lappend lines "vtrue [string tolower $true] 0 [edge_source $waveform $vdd $first]"
+    lappend lines "vcomplement [string tolower $complement] 0 [edge_source $waveform $vdd $second]"
     foreach {output function} [dict get $description outputs] {
         lappend lines "cload_[string tolower $output] [string tolower $output] 0 {load}"
     }
@@ -556,7 +547,7 @@ proc main {arguments} {
             set points [static_points $static_transitions $static_loads $span]
             set arcs [find_arcs [dict get $description outputs] $inputs]
             foreach arc $arcs {
-                lappend jobs [static_job $cell $description $corner $netlist $arc $points $waveform]
+                lappend jobs [static_job $cell $corner $netlist $arc $points $waveform]
             }
         }
         lappend plans [dict create cell $cell description $description ports $ports \
