@@ -389,12 +389,15 @@ proc measure_clocked {table point description vdd} {
             dict set result $output slew $direction [expr {[measure::slew $times $output_wave \
                 $vdd $lower $upper $direction $from $to] * 1e9}]
 
-            # energy from each clock source, per data state
+            # energy from each clock source over its edge alone, per data state. A
+            # sinusoidal power clock has no flat top or bottom, so the leakage of the
+            # stimulus's holds would otherwise count as clock energy.
             set clockb_direction [expr {$direction eq "rise" ? "fall" : "rise"}]
+            set edge_end [expr {$from + $edge}]
             dict set result energy $data [dict get $description clock] $direction \
-                [expr {[measure::energy $times $clock_wave $clock_current $from $to] * 1e12}]
+                [expr {[measure::energy $times $clock_wave $clock_current $from $edge_end] * 1e12}]
             dict set result energy $data [dict get $description clockb] $clockb_direction \
-                [expr {[measure::energy $times $clockb_wave $clockb_current $from $to] * 1e12}]
+                [expr {[measure::energy $times $clockb_wave $clockb_current $from $edge_end] * 1e12}]
             dict set result charge $data $direction \
                 [expr {abs([measure::integral $times $data_current $from $to]) / $vdd * 1e12}]
             dict set result charge [dict get $description clock] $data $direction \

@@ -64,7 +64,11 @@ from the data pin. A data pin moves only with CLK, so each data arc is the
 same run as the CLK arc, timed from the data pin's own 50 % crossing. CLKB
 carries its capacitance and internal power and has no arc. The rise plus
 fall internal power of CLK and CLKB is the net energy per cycle from both
-clock sources, and a negative entry is energy that a source takes back.
+clock sources, and a negative entry is energy that a source takes back. Each
+source's energy is integrated over its edge alone, because the stimulus holds
+every clock level for one edge length between edges and a sinusoidal power
+clock has no such holds. Counted over the whole window, the holds added
+0.032 fJ per cycle at 204.83 ns (typ), 63 % of the figure.
 
 The kit's template has seven loads. With them, signoff's arcs check found
 sg13g2_nand2_1's B to Y rising delay and slew at the slow corner 10.8 % and
@@ -86,8 +90,8 @@ CLK to Y delay, rise and fall (4.0967 ns, 5 fF)     0.639, 0.406 ns     1.125, 1
 Y rise transition (4.0967 ns, 5 fF)                 4.11 ns             4.13 ns
 capacitance of A, A_N                               2.33, 2.27 fF       2.26, 2.20 fF
 capacitance of CLK, CLKB                            3.77, 7.37 fF       3.82, 7.34 fF
-clock energy per cycle, 200, 50, 5, 1 MHz           0.524, 0.239,       0.693, 0.335,
-                                                    0.079, 0.083 fJ     0.088, −0.017 fJ
+clock energy per cycle, 200, 50, 5, 1 MHz           0.518, 0.236,       0.686, 0.333,
+                                                    0.072, 0.051 fJ     0.084, −0.031 fJ
 leakage from VDD, base and evaluation               0.011, 0.303 pW     53.5, 503.9 pW
 ==================================================  ==================  ====================
 
