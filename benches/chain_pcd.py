@@ -5,8 +5,10 @@ In each measured cycle the data bit d selects the rail of every stage that
 should be 1 (a when d is 1, an when d is 0), and the other rail should be 0.
 high0 is taken over the evaluation half-cycles (clk at or above vdd/2) and
 peak0 over the whole cycles, because the 0 rail of a deep stage peaks while
-clk is still rising. The failing depth is judged on high0 unless told otherwise.
-The measured stages are those whose outputs the raw file holds, a2/an2 onwards.
+clk is still rising. return1 and return0 are the rails' levels where clk falls
+through vdd/4 after each evaluation, the greatest over the cycles. The failing
+depth is judged on high0 unless told otherwise. The measured stages are those
+whose outputs the raw file holds, a2/an2 onwards.
 """
 
 import os
@@ -120,6 +122,32 @@ def measured_cycles(vectors, vdd):
     return cycles
 
 
+def clock_falls(vectors, cycles, vdd):
+    """Where clk falls through vdd/4 after each evaluation half-cycle.
+
+    Each place is a sample index and the fraction of the step to the next
+    sample, so that a rail is read by linear interpolation at the crossing.
+    """
+    clk = vector(vectors, "v(clk)")
+    threshold = vdd / 4
+    falls = []
+    for index, whole, half in cycles:
+        steps = numpy.arange(half[-1], whole[-1])
+        crossing = steps[(clk[steps] >= threshold) & (clk[steps + 1] < threshold)]
+        if len(crossing) == 0:
+            raise LevelError(f"clk does not fall through vdd/4 in cycle {index}")
+        if len(crossing) > 1:
+            raise LevelError(f"clk falls through vdd/4 more than once in cycle {index}")
+        step = int(crossing[0])
+        falls.append((step, float((clk[step] - threshold) / (clk[step] - clk[step + 1]))))
+    return falls
+
+
+def level_at(values, place):
+    step, fraction = place
+    return float(values[step] + fraction * (values[step + 1] - values[step]))
+
+
 def data_bits(vectors, cycles):
     data = vector(vectors, "v(d)")
     bits = []
@@ -164,7 +192,8 @@ def stage_levels(vectors, stages=None):
     """Levels of every stage as a list of dicts, stage 1 first, and vdd.
 
     Each dict also holds zero, the greatest value of the 0 rail in each
-    measured evaluation half-cycle, first cycle first.
+    measured evaluation half-cycle, and back1 and back0, the levels of the
+    1 and 0 rails where clk falls through vdd/4, first cycle first.
     """
     if stages is None:
         stages = stage_count(vectors)
@@ -173,6 +202,7 @@ def stage_levels(vectors, stages=None):
     vdd = supply(vectors)
     cycles = measured_cycles(vectors, vdd)
     bits = data_bits(vectors, cycles)
+    falls = clock_falls(vectors, cycles, vdd)
 
     levels = []
     for stage in range(1, stages + 1):
@@ -180,13 +210,17 @@ def stage_levels(vectors, stages=None):
         complement = vector(vectors, f"v(an{stage + 1})")
         peak0 = -numpy.inf
         low1 = numpy.inf
-        zeros = []
-        for (_, whole, half), bit in zip(cycles, bits):
+        zeros, back1, back0 = [], [], []
+        for (_, whole, half), bit, place in zip(cycles, bits, falls):
             one, zero = (true, complement) if bit else (complement, true)
             zeros.append(float(numpy.max(zero[half])))
             peak0 = max(peak0, float(numpy.max(zero[whole])))
             low1 = min(low1, float(numpy.max(one[half])))
-        levels.append({"high0": max(zeros), "peak0": peak0, "low1": low1, "zero": zeros})
+            back1.append(level_at(one, place))
+            back0.append(level_at(zero, place))
+        levels.append({"high0": max(zeros), "peak0": peak0, "low1": low1, "zero": zeros,
+                       "return1": max(back1), "return0": max(back0),
+                       "back1": back1, "back0": back0})
     return levels, vdd
 
 
@@ -224,12 +258,36 @@ def failing_depth(levels, vdd, zero="high0"):
     return len(levels) + 1
 
 
+def chain_swing(levels, vdd):
+    """Greatest 0 and least 1 over every stage, and the 1 rail's drop below vdd."""
+    if not levels:
+        raise LevelError("no stage levels to take the swing of")
+    if not numpy.all(numpy.isfinite([(level["high0"], level["low1"]) for level in levels])):
+        raise LevelError("a stage level is not finite")
+    high0 = max(level["high0"] for level in levels)
+    low1 = min(level["low1"] for level in levels)
+    return {"high0": high0, "low1": low1, "drop1": vdd - low1}
+
+
+def volts(value):
+    # six places, so that a level a few microvolts past a limit is not rounded onto it;
+    # signoff fails a negative figure under a lone max, so a rounded zero loses its sign
+    text = f"{value:.6f}"
+    return "0.000000" if float(text) == 0 else text
+
+
 def report(levels, vdd):
     lines = []
     for stage, level in enumerate(levels, start=1):
-        lines.append(f"high0_{stage} = {level['high0']:.4f}")
-        lines.append(f"peak0_{stage} = {level['peak0']:.4f}")
-        lines.append(f"low1_{stage} = {level['low1']:.4f}")
+        lines.append(f"high0_{stage} = {volts(level['high0'])}")
+        lines.append(f"peak0_{stage} = {volts(level['peak0'])}")
+        lines.append(f"low1_{stage} = {volts(level['low1'])}")
+        lines.append(f"drop1_{stage} = {volts(vdd - level['low1'])}")
+        lines.append(f"return1_{stage} = {volts(level['return1'])}")
+        lines.append(f"return0_{stage} = {volts(level['return0'])}")
+    swing = chain_swing(levels, vdd)
+    for name in ("high0", "low1", "drop1"):
+        lines.append(f"{name} = {volts(swing[name])}")
     lines.append(f"depth = {failing_depth(levels, vdd)}")
     return "\n".join(lines)
 
@@ -259,10 +317,11 @@ def main(arguments):
     try:
         path, stages = parse(arguments)
         levels, vdd = stage_levels(read_raw(path), stages)
+        text = report(levels, vdd)
     except LevelError as error:
         print(f"chain_pcd: {error}", file=sys.stderr)
         return 2
-    print(report(levels, vdd))
+    print(text)
     return 0
 
 

@@ -43,13 +43,19 @@ xs9 a9 an9 clk clkb a10 an10 vdd vss pcd_buf
 * 0 rail after stage 1 in the evaluation half of measured cycle 2, where d = 1
 .meas tran high0_1_cycle2 max v(an2) from={(settle+2.25)/freq} to={(settle+2.75)/freq}
 
+* 1 rail after stage 1 where clk falls through vdd/4 in the same cycle
+.meas tran return1_1_cycle2 find v(a2) when v(clk)={vdd/4} fall=1 td={(settle+2.5)/freq}
+
 .tran {1/(400*freq)} {(settle+cycles)/freq} 0 {1/(400*freq)}
 
+* the control block quits, because ngspice -b would otherwise run the .tran
+* line a second time after it
 .control
 set num_threads=1
 set filetype=binary
 run
 write chain_pcd.raw v(vdd) v(clk) v(clkb) i(bclk) i(bclkb) v(cycle) v(d) v(a1) v(an1) v(a2) v(an2) v(a3) v(an3) v(a4) v(an4) v(a5) v(an5) v(a6) v(an6) v(a7) v(an7) v(a8) v(an8) v(a9) v(an9)
+quit
 .endc
 
 .end

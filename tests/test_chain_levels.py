@@ -210,6 +210,109 @@ class Extremes(unittest.TestCase):
         self.assertAlmostEqual(levels[1]["high0"], 0.1, places=6)
 
 
+class ReturnToZero(unittest.TestCase):
+    def with_clock(self, vectors, start, stop, clock):
+        vectors = dict(vectors)
+        inside = (vectors["v(cycle)"] >= start) & (vectors["v(cycle)"] < stop)
+        vectors["v(clk)"] = numpy.where(inside, clock(vectors["v(clk)"]), vectors["v(clk)"])
+        return vectors
+
+    def test_levels_at_the_crossing(self):
+        levels, _ = chain_pcd.stage_levels(chain_vectors())
+        for level in levels:
+            self.assertAlmostEqual(level["return1"], VDD / 4, places=6)
+            self.assertAlmostEqual(level["return0"], 0.1 / 4, places=6)
+
+    def test_crossing_is_interpolated(self):
+        # a ramp read at the crossing gives its time, 5/6 into the last cycle
+        vectors = chain_vectors()
+        vectors["v(a3)"] = vectors["time"].copy()
+        levels, _ = chain_pcd.stage_levels(vectors)
+        self.assertAlmostEqual(levels[1]["back1"][-1], SETTLE + 7 + 5 / 6, delta=1e-5)
+
+    def test_greatest_one_in_both_orders(self):
+        # cycle 1 has d = 0 (1 rail is an), cycle 2 has d = 1 (1 rail is a)
+        for first, second in ((1.0, 1.1), (1.1, 1.0)):
+            one = uniform(0.9)
+            one[2][1] = first
+            one[2][2] = second
+            levels, _ = chain_pcd.stage_levels(chain_vectors(one=one))
+            self.assertAlmostEqual(levels[2]["return1"], 1.1 / 4, places=6)
+            self.assertAlmostEqual(levels[2]["back1"][1], first / 4, places=6)
+
+    def test_greatest_zero_in_both_orders(self):
+        for first, second in ((0.30, 0.35), (0.35, 0.30)):
+            zero = uniform(0.1)
+            zero[6][4] = first
+            zero[6][7] = second
+            levels, _ = chain_pcd.stage_levels(chain_vectors(zero=zero))
+            self.assertAlmostEqual(levels[6]["return0"], 0.35 / 4, places=6)
+            self.assertAlmostEqual(levels[6]["return1"], VDD / 4, places=6)
+
+    def test_clock_just_below_a_quarter(self):
+        vectors = self.with_clock(chain_vectors(), 3.5, 4.1,
+                                  lambda clk: numpy.maximum(clk, VDD / 4 - 0.001))
+        levels, _ = chain_pcd.stage_levels(vectors)
+        self.assertEqual(len(levels), STAGES)
+
+    def test_clock_just_above_a_quarter(self):
+        vectors = self.with_clock(chain_vectors(), 3.5, 4.1,
+                                  lambda clk: numpy.maximum(clk, VDD / 4 + 0.001))
+        with self.assertRaisesRegex(chain_pcd.LevelError, "does not fall through vdd/4 in cycle 3"):
+            chain_pcd.stage_levels(vectors)
+
+    def test_clock_falls_twice(self):
+        vectors = self.with_clock(chain_vectors(), 4.88, 4.9, lambda clk: numpy.full_like(clk, VDD / 3))
+        with self.assertRaisesRegex(chain_pcd.LevelError, "more than once in cycle 4"):
+            chain_pcd.stage_levels(vectors)
+
+    def test_missing_clock(self):
+        vectors = chain_vectors()
+        cycles = chain_pcd.measured_cycles(vectors, VDD)
+        del vectors["v(clk)"]
+        with self.assertRaisesRegex(chain_pcd.LevelError, r"v\(clk\) is missing"):
+            chain_pcd.clock_falls(vectors, cycles, VDD)
+
+
+class Swing(unittest.TestCase):
+    def levels(self, high0, low1):
+        return [{"high0": zero, "low1": one} for zero, one in zip(high0, low1)]
+
+    def test_greatest_zero_in_both_orders(self):
+        for high0 in ([0.30, 0.47], [0.47, 0.30]):
+            swing = chain_pcd.chain_swing(self.levels(high0, [1.2, 1.2]), VDD)
+            self.assertEqual(swing["high0"], 0.47)
+
+    def test_least_one_in_both_orders(self):
+        for low1 in ([1.19, 1.17], [1.17, 1.19]):
+            swing = chain_pcd.chain_swing(self.levels([0.3, 0.3], low1), VDD)
+            self.assertEqual(swing["low1"], 1.17)
+            self.assertAlmostEqual(swing["drop1"], 0.03, places=12)
+
+    def test_one_above_the_supply(self):
+        swing = chain_pcd.chain_swing(self.levels([0.3], [1.2001]), VDD)
+        self.assertLess(swing["drop1"], 0)
+
+    def test_no_stage(self):
+        with self.assertRaisesRegex(chain_pcd.LevelError, "no stage levels"):
+            chain_pcd.chain_swing([], VDD)
+
+    def test_not_finite(self):
+        for high0, low1 in (([0.3, numpy.nan], [1.2, 1.2]), ([numpy.nan, 0.3], [1.2, 1.2]),
+                            ([0.3, 0.3], [1.2, numpy.inf])):
+            with self.assertRaisesRegex(chain_pcd.LevelError, "not finite"):
+                chain_pcd.chain_swing(self.levels(high0, low1), VDD)
+
+    def test_printed_just_inside_and_past_a_limit(self):
+        self.assertEqual(chain_pcd.volts(0.48 - 2e-6), "0.479998")
+        self.assertEqual(chain_pcd.volts(0.48 + 2e-6), "0.480002")
+        self.assertEqual(chain_pcd.volts(0.03 + 2e-6), "0.030002")
+
+    def test_printed_zero_has_no_sign(self):
+        self.assertEqual(chain_pcd.volts(-4e-7), "0.000000")
+        self.assertEqual(chain_pcd.volts(-2e-6), "-0.000002")
+
+
 class Energy(unittest.TestCase):
     def test_resistor_hand_check(self):
         # the mean of (vdd/2 (1 - cos))^2 is 3 vdd^2 / 8, and clkb has the same
@@ -267,24 +370,41 @@ class BadInput(unittest.TestCase):
         status, output, _ = self.run_main([self.path])
         self.assertEqual(status, 0)
         lines = output.splitlines()
-        self.assertEqual(len(lines), 3 * STAGES + 1)
-        self.assertIn("high0_1 = 0.1000", lines)
-        self.assertIn("low1_8 = 1.2000", lines)
+        self.assertEqual(len(lines), 6 * STAGES + 4)
+        self.assertIn("high0_1 = 0.100000", lines)
+        self.assertIn("low1_8 = 1.200000", lines)
+        self.assertIn("drop1_8 = 0.000000", lines)
+        self.assertIn("return1_8 = 0.300000", lines)
+        self.assertIn("return0_8 = 0.025000", lines)
         self.assertEqual(lines[-1], "depth = 9")
+
+    def test_swing_lines(self):
+        zero = uniform(0.2)
+        zero[4] = [0.2] * 7 + [0.45]
+        one = uniform(VDD)
+        one[6] = [VDD] * 3 + [1.17] + [VDD] * 4
+        write_raw(self.path, chain_vectors(zero=zero, one=one))
+        status, output, _ = self.run_main([self.path])
+        self.assertEqual(status, 0)
+        lines = output.splitlines()
+        self.assertEqual(lines[-4:], ["high0 = 0.450000", "low1 = 1.170000", "drop1 = 0.030000",
+                                      "depth = 9"])
+        self.assertIn("drop1_7 = 0.030000", lines)
+        self.assertIn("drop1_6 = 0.000000", lines)
 
     def test_three_stage_file(self):
         write_raw(self.path, chain_vectors(stages=3))
         status, output, _ = self.run_main([self.path])
         self.assertEqual(status, 0)
         lines = output.splitlines()
-        self.assertEqual(len(lines), 3 * 3 + 1)
+        self.assertEqual(len(lines), 6 * 3 + 4)
         self.assertEqual(lines[-1], "depth = 4")
 
     def test_told_stages(self):
         write_raw(self.path, chain_vectors())
         status, output, _ = self.run_main(["--stages", "3", self.path])
         self.assertEqual(status, 0)
-        self.assertEqual(len(output.splitlines()), 3 * 3 + 1)
+        self.assertEqual(len(output.splitlines()), 6 * 3 + 4)
 
     def test_garbled_stage_option(self):
         write_raw(self.path, chain_vectors())
@@ -388,6 +508,14 @@ class BadInput(unittest.TestCase):
         keep = vectors["v(cycle)"] < 7.6
         write_raw(self.path, {name: values[keep] for name, values in vectors.items()})
         self.assert_fails("cycle 7 is incomplete")
+
+    def test_clock_stays_up(self):
+        vectors = chain_vectors()
+        clk = vectors["v(clk)"]
+        vectors["v(clk)"] = numpy.where((vectors["v(cycle)"] >= 5.5) & (vectors["v(cycle)"] < 6.1),
+                                        numpy.maximum(clk, VDD / 4 + 0.001), clk)
+        write_raw(self.path, vectors)
+        self.assert_fails("does not fall through vdd/4 in cycle 5")
 
     def test_no_measured_cycle(self):
         vectors = chain_vectors()
@@ -623,6 +751,9 @@ class Bench(unittest.TestCase):
         self.assertEqual(len(levels), 8)
         self.assertGreater(float(found[0]), 0.05)
         self.assertAlmostEqual(levels[0]["zero"][2], float(found[0]), delta=0.002)
+        found = re.findall(r"(?m)^return1_1_cycle2\s*=\s*(\S+)", log)
+        self.assertEqual(len(found), 1, "not one return1_1_cycle2 measure in the ngspice log")
+        self.assertAlmostEqual(levels[0]["back1"][2], float(found[0]), delta=1e-4)
 
     def test_seed_repeats(self):
         runs = []
