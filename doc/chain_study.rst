@@ -305,6 +305,54 @@ ss_1p08V_125C  200MHz  30       0     0.229    0.254    0.293    1.076   12
 No mismatch sample lost its data within three stages. The worst 0 level
 after three stages was 0.440 V at tt and 1 MHz, against vdd/2 = 0.6 V.
 
+Under signoff
+-------------
+
+The benches chain_pcd and chain_pcd4 run in every ``signoff run
+signoff/vireo.toml`` on the netlist of ``signoff extract``, at
+typ_1p20V_25C and slow_1p08V_125C and at 1, 5, 50 and 200 MHz, chain_pcd4
+with 30 samples. In the run of 2026-12-23 (``make test``), every high0,
+low1, depth and mismatch figure of the tt and ss rows above came out the
+same to the three decimals shown. The rows that judge them are in
+signoff/vireo.toml.
+
+==================================  ========================================  ==================================
+row                                 bar                                       worst
+==================================  ========================================  ==================================
+pcd_buf_chain_depth                 at least 7, eight stages, nominal         9 everywhere
+pcd_buf_chain_high0                 at most 0.48 V, eight stages              0.490 V at typ, 1 MHz (pending)
+pcd_buf_chain_drop1                 at most 0.03 V below vdd, eight stages    0.024 V at slow, 200 MHz
+pcd_buf_chain_mismatch_depth        at least 4, three stages, 30 samples      4 in every sample
+pcd_buf_chain_mismatch_high0        at most 0.48 V, first stage, typ          0.405 V at 1 MHz, seed 6
+pcd_buf_chain_mismatch_drop1        at most 0.03 V, first stage, typ          0.0002 V at 200 MHz, seed 18
+==================================  ========================================  ==================================
+
+The stated swing is the slow corner's (highest 0 0.475 V at 1 MHz, lowest 1
+vdd − 0.024 V at 200 MHz), and the typical corner's highest 0 of 0.490 V
+after stage 8 at 1 MHz lies above it.
+
+The return to zero is each rail's level where clk falls through vdd/4 (0.30 V
+typ, 0.27 V slow), the greatest over the measured cycles. It has no bar. The
+1 rail of every stage follows clk down at 1 MHz, and from 5 MHz the deeper
+stages lag it by up to 0.58 V:
+
+=====  =======  =========  =========  =========  =========  ==============
+\      clk      return1_1  return1_2  return1_4  return1_8  greatest
+                                                             return0
+=====  =======  =========  =========  =========  =========  ==============
+typ    1MHz     0.300      0.300      0.300      0.298      0.302
+typ    5MHz     0.302      0.302      0.298      0.646      0.444
+typ    50MHz    0.415      0.674      0.715      0.812      0.448
+typ    200MHz   0.549      0.734      0.776      0.875      0.445
+slow   1MHz     0.271      0.271      0.270      0.290      0.272
+slow   5MHz     0.274      0.286      0.605      0.719      0.475
+slow   50MHz    0.479      0.675      0.711      0.791      0.415
+slow   200MHz   0.571      0.706      0.751      0.857      0.471
+=====  =======  =========  =========  =========  =========  ==============
+
+The skew corners and the reference form run only by hand, because signoff's
+corners are the locked typical and slow ones.
+
 Cause of the lost depth
 -----------------------
 
@@ -322,7 +370,7 @@ base-1 nodes, which the skew corner fs at 1 MHz exposes.
 Not run
 -------
 
-* the chain under the sign-off tool and in CI (pcd_buf's energy and levels step)
+* the skew corners and the reference form under the sign-off tool and in CI
 * the extracted chain with wire resistance, and the ff corner
 * data patterns other than the one above, and other input drivers than ideal
   sources for the first stage

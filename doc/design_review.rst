@@ -18,7 +18,7 @@ The steps of pcd_buf are: 1 layout through the drawn checks, 2 the stage form an
      - high
      - Clock-source energy in CLK's internal_power is never seen by signoff's energy item, which measures only VDD and VSS.
      - Each clocked cell's energy bench prints liberty_pct against CLK and CLKB internal_power at one table point, held to 10 % by a locked spec row. The doubled-energy fault names that row.
-     - Open, step 4 (benches/energy_pcd_buf, rows pcd_buf_energy_liberty and pcd_fa_energy_liberty).
+     - For pcd_buf: benches/energy_pcd_buf, a signoff bench at both corners, prints liberty_pct, the distance of the cell's clock energy at 50 MHz (the table's 4.0967 ns, 1 fF, A and A_N alternately, inputs moving with CLK) from the rise plus fall internal_power of CLK and CLKB, and the locked row pcd_buf_energy_liberty holds it to 10 % (doc/energy.rst). tests/test_energy.py holds the Liberty reading to a hand sum (LibertyEnergy) and the distance to a case in both orders (Bench). The doubled-energy fault is open with pcd_fa (plan:fault:pcd_fa_double_energy).
    * - R2
      - high
      - ORFS buffers clk and clkb from the rails, and the routed check still passes.
@@ -73,7 +73,7 @@ The steps of pcd_buf are: 1 layout through the drawn checks, 2 the stage form an
      - medium
      - An energy window of whole cycles rather than whole Gray periods biases the static adders.
      - Energy is integrated over whole 8-cycle periods after settling, and 7- and 9-cycle windows are refused.
-     - Open, step 4 (integrator tests).
+     - benches/energy.py integrates only over whole periods of eight cycles after at least two settling cycles, and benches/energy_pcd_buf.py runs every source's figure through that rule. tests/test_energy.py, class Window: 7 and 9 cycles refused, 8 and 16 accepted, a start after one cycle refused, and a part cycle just inside and just past the tolerance.
    * - R13
      - low
      - The hazard text named the wrong node of the p-logic stage.
@@ -130,11 +130,11 @@ The revised plan came after the first drawing of pcd_buf had been measured. Case
    * - M1
      - The drawn cell lost its data at the fourth stage after extraction (third at ss and 5 MHz).
      - Transmission-gate outputs (MPY gated by A_N, MPYN by A), and a drawing that keeps the outputs and inputs off the CLK track and apart from each other.
-     - The extracted chain of doc/chain_study.rst (run of 2026-12-22, input pins 0.29 µm): all eight stages kept at 23 of the 24 nominal conditions, seven at fs 1.08 V 125 °C at 200 MHz. By hand, not in CI (pending row plan:bench:chain_pcd/extracted).
+     - The extracted chain of doc/chain_study.rst (run of 2026-12-22, input pins 0.29 µm): all eight stages kept at 23 of the 24 nominal conditions, seven at fs 1.08 V 125 °C at 200 MHz. In CI at tt and ss, row pcd_buf_chain_depth on the signoff bench chain_pcd holds the eight-stage extracted chain to six stages at 1, 5, 50 and 200 MHz. The skew corners stay by hand (plan:bench:chain_pcd/skew).
    * - M2
      - With mos_ss_mismatch and 30 seeds at ss and 50 MHz, a two-stage extracted chain lost its data in 10 of 30 samples.
      - 30 fixed-seed samples on a four-cell chain, none lost within three stages.
-     - The extracted mismatch runs of doc/chain_study.rst (same run): no sample lost at tt and ss at 1, 5, 50 and 200 MHz. By hand, not in CI.
+     - The extracted mismatch runs of doc/chain_study.rst (same run): no sample lost at tt and ss at 1, 5, 50 and 200 MHz. In CI, row pcd_buf_chain_mismatch_depth on the signoff bench chain_pcd4 holds every one of 30 samples to three stages at both corners and the four frequencies.
    * - M3
      - A 12-cell block did not route: internal Metal2 and a Metal3 crossing blocked the pins, and the LEF clock pins included their Metal1 straps.
      - No cell Metal2 in the pin band, no Metal3 over a signal pin, clock pins as their Metal2 tracks alone, and a route probe before characterisation.
@@ -146,11 +146,11 @@ The revised plan came after the first drawing of pcd_buf had been measured. Case
    * - V2
      - The zero-recovery energy by ∫v·i over the delivering intervals is half of what a rail-fed driver draws.
      - Zero-recovery energy is vdd·∫max(i, 0) dt, and the integrator's hand check includes a capacitor charged from a sinusoid.
-     - Open, with the energy bench (plan:bench:energy_pcd_buf).
+     - benches/energy.py's zero_recovery is vdd·∫max(−i, 0) dt, and energy_pcd_buf prints it for every frequency. tests/test_energy.py, case test_capacitor_zero_recovery: a 1 pF capacitor on vdd/2 (1 − cos) must give C·vdd² within 0.5 %, and ½C·vdd² is refused.
    * - V3
      - The chain ran only at 5 and 50 MHz, and the slower clock lost the data sooner.
      - The chain runs at 1, 5, 50 and 200 MHz at both corners.
-     - benches/chain_study.py runs every condition at the four frequencies (doc/chain_study.rst). In CI with the chain bench under signoff (plan:bench:chain_pcd/extracted).
+     - benches/chain_study.py runs every condition at the four frequencies (doc/chain_study.rst). In CI, the signoff benches chain_pcd and chain_pcd4 run at 1, 5, 50 and 200 MHz at both corners, nominal and with 30 samples, under rows pcd_buf_chain_depth and pcd_buf_chain_mismatch_depth.
    * - V4
      - The CI budget did not count the chain with mismatch.
      - Mismatch on four-cell chains, the eight-stage chain nominal only, the reference form nominal at one corner, and the runs timed when the bench lands.
