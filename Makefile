@@ -24,7 +24,7 @@ KIT_LIBERTY := $(CORNERS:%=$(BUILD)/lib/kitref_%.lib)
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 CHARACTERISER := char/char.tcl char/cells.tcl char/liberty.tcl char/measure.tcl char/sim.tcl
 
-.PHONY: all netlist gds lef char views unit template block signoff pending test clean
+.PHONY: all netlist gds lef char views unit template block signoff datasheets pending test clean
 
 all: netlist gds lef
 
@@ -86,13 +86,19 @@ signoff: netlist gds lef char block
 	  tail -n 1 $(BUILD)/signoff_$$config.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
+# pages from the last signoff run of the library; doc/datasheets/ holds the
+# committed copies
+datasheets:
+	for cell in $(CELLS); do $(PYTHON) char/datasheet.py $$cell --run $(BUILD)/signoff/vireo \
+	  --out $(BUILD)/datasheets || exit 1; done
+
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 # every step runs, so one failure still shows the rest and the pending list
 test:
-	@status=0; for step in unit all char template block signoff; do \
+	@status=0; for step in unit all char template block signoff datasheets; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || { status=1; echo "step $$step failed"; }; \
 	  echo "step $$step took $$(( $$(date +%s) - start )) s"; \

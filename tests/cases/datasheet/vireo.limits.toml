@@ -1,0 +1,13 @@
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = 1.2
+temp = 25
+lib = ["lib/vireo_typ_1p20V_25C.lib"]
+
+[[corner]]
+name = "slow_1p08V_125C"
+process = "ss"
+vdd = 1.08
+temp = 125
+lib = ["lib/vireo_slow_1p08V_125C.lib"]

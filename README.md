@@ -7,7 +7,7 @@ vireo-carry is a cell library for IHP SG13G2 at 1.2 V. It holds power-clocked DC
 | command | what it does |
 |---|---|
 | `make` | builds the library from source into build/: xschem netlists, Magic layouts (GDS) and LEF |
-| `make test` | runs the unit tests, rebuilds every view, characterises the library and the kit's reference cells, runs the template check, places and routes the block, runs `signoff run signoff/vireo.toml` and then `signoff run signoff/kitref.toml`, and prints signoff/pending |
+| `make test` | runs the unit tests, rebuilds every view, characterises the library and the kit's reference cells, runs the template check, places and routes the block, runs `signoff run signoff/vireo.toml` and then `signoff run signoff/kitref.toml`, writes the datasheets from the first run, and prints signoff/pending |
 
 `make test` needs `signoff`, the sign-off command on this machine's PATH, which judges the drawn, model and specification checks. Only SIGNOFF PASS on the last line of its run is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and `make test` fails on SIGNOFF FAIL or SIGNOFF ERROR. CI runs `.ci/run`, which installs what is missing, sets PDK=ihp-sg13g2 and calls `make test`.
 
@@ -17,7 +17,7 @@ Other tools are used where the machine has them: xschem 3.4.7, Magic 8.3 with th
 
 | cell | function | size | state |
 |---|---|---|---|
-| pcd_buf | Y = A·CLK, Y_N = A_N·CLK | 5.76 × 3.78 um, 12 sites | drawn and characterised; drc, lvs, pex, lef, abutment, original, routed, logic, liberty and arcs pass; keeps its data through extraction and mismatch (doc/chain_study.rst) |
+| pcd_buf | Y = A·CLK, Y_N = A_N·CLK | 5.76 × 3.78 um, 12 sites | drawn and characterised; drc, lvs, pex, lef, abutment, original, routed, logic, liberty and arcs pass; its energy and chain benches run in signoff, with two rows pending (doc/energy.rst, doc/datasheets/pcd_buf.rst) |
 | pcd_and2, pcd_fa, ifc_stl, sfa_1 | see the plan | | not drawn yet |
 
 ### pcd_buf
@@ -36,18 +36,23 @@ The p-logic stage (MPA, MPAN and the cross-coupled MNP, MNPN on CLKB) turns the 
 |---|---|---|
 | area | 21.77 um² | signoff run of 2026-12-22 |
 | wiring capacitance | 5.01 fF | `signoff extract` of 2026-12-22, Magic, capacitance only |
-| chain depth, extracted | all 8 stages kept at 23 of 24 nominal conditions, 7 at fs 1.08 V 125 °C at 200 MHz | `benches/chain_study.py --cell`, doc/chain_study.rst |
-| mismatch, extracted | no sample of 30 lost within 3 stages, tt and ss at 1, 5, 50 and 200 MHz | same run |
+| chain depth, extracted | all 8 stages kept at tt and ss at 1, 5, 50 and 200 MHz, and at fs and sf but for 7 at fs 1.08 V 125 °C at 200 MHz | signoff bench chain_pcd of 2026-12-23; fs and sf by `benches/chain_study.py --cell`, doc/chain_study.rst |
+| mismatch, extracted | no sample of 30 lost within 3 stages, tt and ss at 1, 5, 50 and 200 MHz | signoff bench chain_pcd4 of 2026-12-23 |
 | route probe | 0 detailed-route violations at the fourth iteration; DRC and LVS of the block pass | `make block` and `signoff run` of 2026-12-22, doc/ci_budget.rst |
 | CLK to Y delay at 50 MHz (4.0967 ns) and 5 fF | 0.639 ns rising, 0.406 ns falling (typ); 1.125 and 1.326 ns (slow) | lib/vireo_*.lib, `make char` of 2026-12-23, doc/characterisation.rst |
-| clock energy per cycle, smallest load | 0.52 fJ at 200 MHz to 0.08 fJ at 1 MHz (typ) | same |
-| stated swing | highest 0 0.48 V, lowest 1 vdd − 0.03 V on Y and Y_N | pcd_buf's levels in signoff/vireo.toml, from doc/chain_study.rst (slow corner) |
+| clock energy per cycle in the Liberty, smallest load | 0.52 fJ at 200 MHz to 0.05 fJ at 1 MHz (typ) | same |
+| clock energy per cycle in a chain | 1.30 fJ at 50 MHz, 0.59 fJ at 1 MHz to 1.88 fJ at 200 MHz (typ); 20.8 to 21.5 fJ with no recovery | signoff bench energy_pcd_buf of 2026-12-23, doc/energy.rst |
+| stated swing | highest 0 0.48 V, lowest 1 vdd − 0.03 V on Y and Y_N; the typical corner reaches 0.490 V at 1 MHz (pending) | pcd_buf's levels in signoff/vireo.toml, from chain_pcd at the slow corner (0.475 V, vdd − 0.024 V) |
 
 The cell template is spec/template.toml: 3.78 um rows on CoreSite (0.48 um), rails, wells, taps and implants as sg13g2_stdcell, and two Metal2 clock tracks (CLKB at y = 0.84 um, CLK at y = 2.94 um) that stop 0.12 um inside each side of the cell, so that abutted cells of different clock phases never short. The router joins neighbouring tracks of one net. No other Metal2 enters the band of 0.31 um about either track. `layout/template_check.py` holds every cell to the template, and holds the LEF to clock pins that are their Metal2 tracks alone. It counts a signal pin only where, at a crossing of the block's routing grid (0.48 um in x, 0.42 um in y, from the cell origin), one of the kit technology LEF's single-cut Via1 has its Metal1 clear of the cell's other Metal1, and a Via2 and a Metal2 piece of the minimum area fit clear of the cell's Metal2 and Metal3 (layout/pin_access.py). The LEF's size, site and rails are judged by signoff's lef check.
 
 ## Characterisation
 
 `make char` runs the project's characteriser, char/char.tcl, on the netlists of `signoff extract`, and writes build/lib/vireo_typ_1p20V_25C.lib and build/lib/vireo_slow_1p08V_125C.lib for the library, build/lib/kitref_*.lib for the kit's sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1 and sg13g2_xor2_1, and build/verilog/pcd_buf.v from the typical Liberty. Clocked cells are characterised with the data pair moving with CLK on a 4 × 4 grid whose transitions are those of a sinusoidal power clock at 200, 50, 5 and 1 MHz. signoff/kitref.toml holds the characteriser to the kit's own tables. The method and results are in doc/characterisation.rst.
+
+## Energy and levels
+
+Three signoff benches run pcd_buf's extracted netlist at both corners. energy_pcd_buf measures the energy that clk and clkb deliver per cycle at 1, 5, 10, 50 and 200 MHz, over one whole data period of eight cycles after two settling cycles, by .meas integ and again by numpy on the raw waveform (benches/energy.py), and compares the Liberty's internal_power of CLK and CLKB with a cell driven as the characteriser drives it. chain_pcd runs eight chained cells, each loaded by a further one, at 1, 5, 50 and 200 MHz and prints each stage's levels, its return to zero and the failing depth. chain_pcd4 runs three stages with 30 fixed-seed mismatch samples. Their rows are in signoff/vireo.toml and the method and results in doc/energy.rst. `make datasheets` writes build/datasheets/CELL.rst with char/datasheet.py from the last run of signoff/vireo.toml, and doc/datasheets/ holds the committed pages.
 
 ## Route probe
 
@@ -75,12 +80,12 @@ block/ places and routes 12 pcd_buf in two chains of six (Y and Y_N into the nex
 | xschem/ | schematics, symbols, xschemrc and the netlist rule |
 | layout/ | template.tcl, CELL.tcl, the Magic driver build.tcl, lef_cuts.py (adds the Via1 cuts to the LEF obstructions), the template check and pin_access.py |
 | spec/ | template.toml |
-| benches/ | SPICE benches, their post-processing and the chain study driver |
+| benches/ | SPICE benches, their post-processing, the energy integrator and the chain study driver |
 | block/ | the route probe's netlist, SDC, ORFS configuration, flow Tcl and block.mk |
-| char/ | the characteriser (char.tcl, with the cell descriptions, decks, measurements and Liberty writer beside it) and the Verilog generator verilog.tcl |
+| char/ | the characteriser (char.tcl, with the cell descriptions, decks, measurements and Liberty writer beside it), the Verilog generator verilog.tcl and the datasheet generator datasheet.py |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, copied from build/ by `make views` |
 | signoff/ | vireo.toml for the library, kitref.toml for the kit's reference cells, the locked limits and pending |
 | tests/ | unit tests, cases/ (inputs written here), faults/ (planted patches) |
-| doc/ | design_review.rst, chain_study.rst, characterisation.rst, ci_budget.rst |
+| doc/ | design_review.rst, chain_study.rst, characterisation.rst, energy.rst, ci_budget.rst, and the generated datasheets/ |
 
 Everything generated goes into build/, which is never committed. `make views` refreshes the committed LEF, Liberty and Verilog after a change to a layout, a netlist or the characteriser, and CI never runs it. signoff's rebuilt check fails a committed view that differs from the one just built.
