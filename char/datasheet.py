@@ -450,6 +450,11 @@ def chain_depths(values, config, cell, corners, source):
                       for value in found.values()]
             mismatch[corner, freq] = least_and_lost(depths, MISMATCH_STAGES) + (samples,)
 
+    refuse_extra(values, used, source)
+    return frequencies, nominal, mismatch
+
+
+def refuse_extra(values, used, source):
     extra = sorted(set(values) - used, key=str)
     if extra:
         row, corner, parameters, sample = extra[0]
@@ -457,7 +462,6 @@ def chain_depths(values, config, cell, corners, source):
         raise DatasheetError(f"{source}: {row} at {corner} {shown_parameters}"
                              f"{f' sample {sample}' if sample else ''} is outside the datasheet's "
                              f"corners and frequencies")
-    return frequencies, nominal, mismatch
 
 
 def greatest(pairs):
@@ -502,13 +506,7 @@ def measured_swing(values, config, cell, corners, source):
                 pairs.append((freq, values[found[0]]))
             worst[row, corner] = greatest(pairs)
 
-    extra = sorted(set(values) - used, key=str)
-    if extra:
-        row, corner, parameters, sample = extra[0]
-        shown_parameters = " ".join(f"{key}={value:g}" for key, value in parameters)
-        raise DatasheetError(f"{source}: {row} at {corner} {shown_parameters}"
-                             f"{f' sample {sample}' if sample else ''} is outside the datasheet's "
-                             f"corners and frequencies")
+    refuse_extra(values, used, source)
     return {"frequencies": frequencies,
             "high0": {corner: worst[high0_row, corner] for corner in corners},
             "drop1": {corner: worst[drop1_row, corner] for corner in corners}}
