@@ -10,8 +10,8 @@ the routed block of pcd_buf.
 Chain bench
 -----------
 
-The chain bench runs by hand today (benches/chain_study.py), and goes into
-CI as a signoff bench with pcd_buf's energy and levels step. Its runs were
+The chain study runs by hand (benches/chain_study.py), and its tt and ss
+runs also run in CI as signoff benches (below, "Signoff benches"). Its runs were
 timed on 2026-12-22 on the extracted pcd_buf, once with two workers pinned to
 two cores (``taskset -c 0,1 python3 benches/chain_study.py --cell
 build/extracted/pcd_buf.spice --workers 2``) and once with four workers on
@@ -32,6 +32,33 @@ nine-cell chain at schematic level, about 10 s on two cores. The chain bench
 therefore needs about 5 minutes of the two-core budget for each pcd cell
 that it carries. A run's time does not depend on the clock frequency,
 because every run covers ten clock periods in steps of 1/400 of a period.
+
+Signoff benches
+---------------
+
+Every ``signoff run signoff/vireo.toml`` runs four benches of pcd_buf on its
+extracted netlist, each once for every corner, frequency and sample that its
+rows name, and shares a run between rows that name the same point. The
+times below are from the two CI runs of 2026-12-23 under "CI today", taken
+from each run folder's files, so they include the runs' contention for the
+cores.
+
+==============  ============================================  ====  ===============  ===============
+bench           runs                                          runs  per run, 8       per run, 2
+                                                                    cores            cores
+==============  ============================================  ====  ===============  ===============
+arcs_pcd_buf    2 corners                                     2     10.2 s           8.4 s
+energy_pcd_buf  2 corners, each one session of 5 frequencies  2     41.6 s           76.4 s
+chain_pcd       2 corners × 4 frequencies, nominal            8     8.3 s            5.2 s
+chain_pcd4      2 corners × 4 frequencies × 30 samples        240   2.1 s            2.3 s
+==============  ============================================  ====  ===============  ===============
+
+The spec check, which runs the four, took 95 s on eight cores and 425 s on
+two. chain_pcd4 leads with 561 s of runs on two cores. A chain deck's
+control block quits, because ngspice -b otherwise runs the deck's .tran a
+second time after it, which doubled every chain run before. energy_pcd_buf
+takes 1,000 steps a cycle, 2.5 times the chain's 400, because .meas integ
+needs them to agree with numpy (doc/energy.rst).
 
 Schematic study
 ---------------
@@ -123,22 +150,26 @@ some placements. The cell grid routed that drawing clean (31 21 27 8 0).
 CI today
 --------
 
-========  ==========================================================  =======  =======
-step      what it runs                                                8 cores  2 cores
-========  ==========================================================  =======  =======
-unit      272 unit tests, with ngspice runs of the chain and of the   33 s     32 s
-          sg13g2_inv_1 hand deck
-all       xschem netlist, Magic layout and LEF of pcd_buf             1 s      1 s
-char      extraction, both configurations at both corners, Verilog    65 s     126 s
-template  template check on the committed and the built LEF           0 s      1 s
-block     the route probe (``make block``, cell grid)                 41 s     40 s
-signoff   ``signoff run`` of signoff/vireo.toml with its two faults,  18 s     42 s
-          then of signoff/kitref.toml
-========  ==========================================================  =======  =======
+========== ==========================================================  =======  =======
+step       what it runs                                                8 cores  2 cores
+========== ==========================================================  =======  =======
+unit       387 unit tests, with ngspice runs of the chain, of the      47 s     41 s
+           energy hand checks and of the sg13g2_inv_1 hand deck
+all        xschem netlist, Magic layout and LEF of pcd_buf             1 s      1 s
+char       extraction, both configurations at both corners, Verilog    89 s     136 s
+template   template check on the committed and the built LEF           0 s      0 s
+block      the route probe (``make block``, cell grid)                 48 s     51 s
+signoff    ``signoff run`` of signoff/vireo.toml with its two faults   102 s    440 s
+           and four benches, then of signoff/kitref.toml
+datasheets char/datasheet.py on the library's run                      1 s      1 s
+========== ==========================================================  =======  =======
 
 These times are from ``.ci/run`` on a fresh clone of 2026-12-23 with an
-empty HOME, as its log prints them, once on all cores and once pinned to two
-(``taskset -c 0,1``). The whole run took 2 min 39 s and 4 min 2 s. On two
-cores the library's signoff run is led by routed (33 s), arcs (29 s),
-abutment (28 s) and spec (27 s, the arc bench at both corners), which run
-side by side, and the kit reference run takes 6 s.
+empty HOME and a copy of the shared folder beside it, as its log prints
+them, once on all cores and once pinned to two (``taskset -c 0,1``). The
+whole run took 4 min 48 s and 11 min 10 s. On two cores the library's
+signoff run is led by spec (425 s, the four benches), which runs beside
+arcs (67 s), logic (57 s), routed (48 s) and abutment (40 s), and the kit
+reference run takes a few seconds. The char step took 89 s on eight cores
+against 65 s in the previous budget's run, with sg13g2_xor2_1 at 111 s of
+ngspice for one corner. The cause was not looked into.
