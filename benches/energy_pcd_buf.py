@@ -47,6 +47,12 @@ def liberty_energy(path, transition_ns, vdd):
     nominal = library.number("nom_voltage")
     if abs(nominal - vdd) > 1e-6 * vdd:
         raise energy.EnergyError(f"{path} is written for {nominal:g} V, the corner's vdd is {vdd:g} V")
+    # internal power is in capacitance times voltage squared units, so pJ here
+    units = ([text.strip().lower() for text in library.complex_values("capacitive_load_unit")],
+             library.attribute("voltage_unit").strip('"').lower())
+    if units != (["1", "pf"], "1v"):
+        raise energy.EnergyError(f"{path} gives capacitance in {units[0]} and voltage in {units[1]}, "
+                                 f"1 pF and 1 V are expected")
     cell = library.cell(CELL)
     total = 0.0
     for pin in CLOCK_PINS:

@@ -376,6 +376,17 @@ class LibertyEnergy(unittest.TestCase):
         with self.assertRaisesRegex(energy.EnergyError, "no index_1 entry at 4.2"):
             energy_pcd_buf.liberty_energy(LIBERTY, 4.2, 1.2)
 
+    def test_energy_unit(self):
+        with open(LIBERTY) as handle:
+            text = handle.read()
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        path = os.path.join(folder, "ff.lib")
+        with open(path, "w") as handle:
+            handle.write(text.replace("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);"))
+        with self.assertRaisesRegex(energy.EnergyError, "1 pF and 1 V are expected"):
+            energy_pcd_buf.liberty_energy(path, 4.0967, 1.2)
+
     def test_missing_file(self):
         import liberty
         with self.assertRaises((liberty.LibertyError, OSError, energy.EnergyError)):
