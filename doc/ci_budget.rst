@@ -170,6 +170,6 @@ them, once on all cores and once pinned to two (``taskset -c 0,1``). The
 whole run took 4 min 48 s and 11 min 10 s. On two cores the library's
 signoff run is led by spec (425 s, the four benches), which runs beside
 arcs (67 s), logic (57 s), routed (48 s) and abutment (40 s), and the kit
-reference run takes a few seconds. The char step took 89 s on eight cores
-against 65 s in the previous budget's run, with sg13g2_xor2_1 at 111 s of
-ngspice for one corner. The cause was not looked into.
+reference run takes a few seconds. The char step took 89 s on eight cores,
+with sg13g2_xor2_1 at 111 s of ngspice for one corner, and 66 s in a second
+eight-core run of the same day. The cause of the spread was not looked into.
