@@ -394,20 +394,24 @@ def depth_value(value, stages, where):
     return int(value)
 
 
+def common_sweep(config, first, second):
+    """The at.freq list that two [[spec]] rows must share."""
+    sweeps = {}
+    for name in (first, second):
+        sweep = spec_row(config, name).get("at", {}).get("freq")
+        if not isinstance(sweep, list) or not sweep:
+            raise DatasheetError(f"{config['files'][0]}: [[spec]] {name} has no at.freq")
+        sweeps[name] = [finite(freq, f"{name} at.freq") for freq in sweep]
+    if sweeps[first] != sweeps[second]:
+        raise DatasheetError(f"{first} and {second} sweep different frequencies")
+    return sweeps[first]
+
+
 def chain_depths(values, config, cell, corners, source):
     """Nominal depth and (least depth, lost, samples) under mismatch per corner and frequency."""
     nominal_row = f"{cell}_{NOMINAL_ROW}"
     mismatch_row = f"{cell}_{MISMATCH_ROW}"
-    sweeps = {}
-    for name in (nominal_row, mismatch_row):
-        row = spec_row(config, name)
-        sweep = row.get("at", {}).get("freq")
-        if not isinstance(sweep, list) or not sweep:
-            raise DatasheetError(f"{config['files'][0]}: [[spec]] {name} has no at.freq")
-        sweeps[name] = [finite(freq, f"{name} at.freq") for freq in sweep]
-    if sweeps[nominal_row] != sweeps[mismatch_row]:
-        raise DatasheetError(f"{nominal_row} and {mismatch_row} sweep different frequencies")
-    frequencies = sweeps[nominal_row]
+    frequencies = common_sweep(config, nominal_row, mismatch_row)
     samples = spec_row(config, mismatch_row).get("samples")
     if isinstance(samples, bool) or not isinstance(samples, int) or samples < 1:
         raise DatasheetError(f"{config['files'][0]}: [[spec]] {mismatch_row} has no samples")
@@ -477,15 +481,7 @@ def measured_swing(values, config, cell, corners, source):
     """Worst highest 0 and drop of the 1 over the frequencies, as (frequency, V) per corner."""
     high0_row = f"{cell}_{HIGH0_ROW}"
     drop1_row = f"{cell}_{DROP1_ROW}"
-    sweeps = {}
-    for name in (high0_row, drop1_row):
-        sweep = spec_row(config, name).get("at", {}).get("freq")
-        if not isinstance(sweep, list) or not sweep:
-            raise DatasheetError(f"{config['files'][0]}: [[spec]] {name} has no at.freq")
-        sweeps[name] = [finite(freq, f"{name} at.freq") for freq in sweep]
-    if sweeps[high0_row] != sweeps[drop1_row]:
-        raise DatasheetError(f"{high0_row} and {drop1_row} sweep different frequencies")
-    frequencies = sweeps[high0_row]
+    frequencies = common_sweep(config, high0_row, drop1_row)
 
     used = set()
     worst = {}
