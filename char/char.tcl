@@ -21,7 +21,7 @@ set reference_load 0
 set thresholds {delay 0.5 lower 0.2 upper 0.8}
 
 proc usage {} {
-    puts stderr "usage: tclsh char/char.tcl CONFIG CORNER OUTPUT ?-workers N?"
+    puts stderr "usage: tclsh char/char.tcl CONFIG CORNER OUTPUT ?-workers N? ?-cells LIST?"
     exit 2
 }
 
@@ -501,6 +501,7 @@ proc collect {job place} {
 proc main {arguments} {
     global cells results corner static_transitions static_loads clock_frequencies clocked_loads
     set workers 1
+    set chosen {}
     set positional {}
     for {set index 0} {$index < [llength $arguments]} {incr index} {
         set argument [lindex $arguments $index]
@@ -510,6 +511,13 @@ proc main {arguments} {
             if {![string is integer -strict $workers] || $workers < 1} {
                 usage
             }
+        } elseif {$argument eq "-cells"} {
+            incr index
+            set value [lindex $arguments $index]
+            if {$index >= [llength $arguments] || [llength $value] == 0 || [string index $value 0] eq "-"} {
+                usage
+            }
+            set chosen [lindex $arguments $index]
         } else {
             lappend positional $argument
         }
@@ -524,9 +532,20 @@ proc main {arguments} {
     set span [waveform_span $waveform]
     set library [file rootname [file tail $output]]
 
+    # a cell that is drawn but not yet described is left out by naming the others
+    set listed [dict get $config library cells]
+    if {[llength $chosen] == 0} {
+        set chosen $listed
+    }
+    foreach cell $chosen {
+        if {$cell ni $listed} {
+            error "$cell is not among the cells of $config_path"
+        }
+    }
+
     set jobs {}
     set plans {}
-    foreach cell [dict get $config library cells] {
+    foreach cell $chosen {
         if {![dict exists $cells $cell]} {
             error "the characteriser has no description of $cell"
         }

@@ -396,6 +396,25 @@ class Command(unittest.TestCase):
         self.assertIn("no configuration", result.stderr)
         self.assertNoLiberty()
 
+    def test_cell_not_in_configuration(self):
+        result = characterise(["signoff/kitref.toml", "typ_1p20V_25C", str(self.output),
+                               "-cells", "sg13g2_inv_1 pcd_buf"], ROOT)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("pcd_buf is not among the cells of signoff/kitref.toml", result.stderr)
+        self.assertNoLiberty()
+
+    def test_empty_cell_list(self):
+        result = characterise(["signoff/kitref.toml", "typ_1p20V_25C", str(self.output),
+                               "-cells", ""], ROOT)
+        self.assertEqual(result.returncode, 2)
+        self.assertIn("usage", result.stderr)
+        self.assertNoLiberty()
+
+    def test_cells_without_list(self):
+        result = characterise(["signoff/kitref.toml", "typ_1p20V_25C", str(self.output), "-cells"], ROOT)
+        self.assertEqual(result.returncode, 2)
+        self.assertNoLiberty()
+
 
 if __name__ == "__main__":
     unittest.main()
