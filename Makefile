@@ -7,7 +7,9 @@ export FLOW_HOME ?= /opt/orfs/flow
 # the technology LEF that the block flow routes with
 TECH_LEF := $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
 
-CELLS := pcd_buf
+CELLS := pcd_buf pcd_and2
+# cells that the characteriser describes; pcd_and2's models are the next step
+CHAR_CELLS := pcd_buf
 KIT_CELLS := sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_xor2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 BUILD := build
@@ -21,7 +23,7 @@ EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 KIT_EXTRACTED := $(KIT_CELLS:%=$(BUILD)/extracted/%.spice)
 LIBERTY := $(CORNERS:%=$(BUILD)/lib/vireo_%.lib)
 KIT_LIBERTY := $(CORNERS:%=$(BUILD)/lib/kitref_%.lib)
-VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+VERILOG := $(CHAR_CELLS:%=$(BUILD)/verilog/%.v)
 CHARACTERISER := char/char.tcl char/cells.tcl char/liberty.tcl char/measure.tcl char/sim.tcl
 
 .PHONY: all netlist gds lef char views unit template block signoff datasheets pending test clean
@@ -44,8 +46,8 @@ $(EXTRACTED): $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/spice/%.sp
 $(KIT_EXTRACTED) &:
 	$(SIGNOFF) extract signoff/kitref.toml $(KIT_CELLS)
 
-$(BUILD)/lib/vireo_%.lib: $(EXTRACTED) $(CHARACTERISER) signoff/vireo.toml $(CELLS:%=lef/%.lef)
-	tclsh char/char.tcl signoff/vireo.toml $* $@ -workers $(WORKERS)
+$(BUILD)/lib/vireo_%.lib: $(CHAR_CELLS:%=$(BUILD)/extracted/%.spice) $(CHARACTERISER) signoff/vireo.toml $(CHAR_CELLS:%=lef/%.lef)
+	tclsh char/char.tcl signoff/vireo.toml $* $@ -workers $(WORKERS) -cells "$(CHAR_CELLS)"
 
 $(BUILD)/lib/kitref_%.lib: $(KIT_EXTRACTED) $(CHARACTERISER) signoff/kitref.toml
 	tclsh char/char.tcl signoff/kitref.toml $* $@ -workers $(WORKERS)
@@ -87,7 +89,7 @@ signoff: netlist gds lef char block
 # pages from the last signoff run of the library; doc/datasheets/ holds the
 # committed copies
 datasheets:
-	for cell in $(CELLS); do $(PYTHON) char/datasheet.py $$cell --run $(BUILD)/signoff/vireo \
+	for cell in $(CHAR_CELLS); do $(PYTHON) char/datasheet.py $$cell --run $(BUILD)/signoff/vireo \
 	  --out $(BUILD)/datasheets || exit 1; done
 
 pending:

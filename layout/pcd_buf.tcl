@@ -37,12 +37,6 @@ proc pcd_buf::pinbox {name index x1 y1 x2 y2 class} {
     pin $name $index m1 [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2 $class signal
 }
 
-# metal1 bottom and top of a contact column between y1 and y2
-proc pcd_buf::reach {y1 y2} {
-    lassign [cuts $y1 $y2] bottom top
-    return [list [expr {$bottom - 0.05}] [expr {$top + 0.05}]]
-}
-
 # the devices, straps and input of one half, mirrored for the complement
 proc pcd_buf::half {input input_index output output_index} {
     variable wpa

@@ -130,6 +130,12 @@ proc template::cuts {y1 y2} {
     return [list $bottom [expr {$bottom + $span}]]
 }
 
+# metal1 bottom and top of a contact column between y1 and y2
+proc template::reach {y1 y2} {
+    lassign [cuts $y1 $y2] bottom top
+    return [list [expr {$bottom - 0.05}] [expr {$top + 0.05}]]
+}
+
 # a column of diffusion contacts centred on x, filling the diffusion from y1 to y2
 proc template::contacts {type x y1 y2} {
     lassign [cuts $y1 $y2] bottom top
