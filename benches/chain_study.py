@@ -178,11 +178,11 @@ def kit_spiceinit(root, kit=KIT):
     return path
 
 
-def run_ngspice(folder, deck, environment):
+def run_ngspice(folder, deck, environment, raw_name=chain_pcd.RAW_NAME):
     """Runs one deck in folder and returns its log; any ngspice error fails."""
     if shutil.which("ngspice") is None:
         raise StudyError("ngspice is not on PATH")
-    raw = os.path.join(folder, chain_pcd.RAW_NAME)
+    raw = os.path.join(folder, raw_name)
     if os.path.exists(raw):
         os.remove(raw)
     with open(os.path.join(folder, "chain.sp"), "w") as handle:
@@ -201,9 +201,11 @@ def run_ngspice(folder, deck, environment):
 
 
 class Runner:
+    most = WORKERS
+
     def __init__(self, workers=WORKERS, root=None, kit=KIT, prefix=""):
-        if not 1 <= workers <= WORKERS:
-            raise StudyError(f"1 to {WORKERS} workers, not {workers}")
+        if not 1 <= workers <= self.most:
+            raise StudyError(f"1 to {self.most} workers, not {workers}")
         self.workers = workers
         self.prefix = prefix
         self.spiceinit = kit_spiceinit(root if root is not None else os.environ.get("PDK_ROOT"), kit)
