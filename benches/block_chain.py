@@ -18,14 +18,19 @@ RAW_NAME = "block_chain.raw"
 LOG_NAME = "block_chain.log"
 SOURCE = os.path.join("block", "vireo_block.v")
 
-# each chain's output pair, and whether its true rail carries the stream or its complement
-OUTPUTS = {"y0": ("y0", "y0_n", False), "y1": ("y1", "y1_n", True)}
+# each output pair, and whether its true rail carries the stream or its complement;
+# pcd_and2 gets the stream on both inputs, so its path carries it too
+OUTPUTS = {"y0": ("y0", "y0_n", False), "y1": ("y1", "y1_n", True), "y2": ("y2", "y2_n", False)}
 CLOCKS = ("clk", "clkb")
+CLOCKED = ("pcd_buf", "pcd_and2")
+DATA_PINS = {"A", "A_N", "B", "B_N", "Y", "Y_N"}
+PORTS = {"clk", "clkb", "a0", "a0_n", "a1", "a1_n", "a2", "a2_n", "b2", "b2_n", "s0", "s1",
+         "t0", "t1", "y0", "y0_n", "y1", "y1_n", "y2", "y2_n", "vdd", "vss"}
 
 # Magic names a net between two cells after one of its pins, as pcd_buf_9.Y
-INNER = re.compile(r"(?<![\w.])pcd_buf_\d+\.(?:Y_N|Y|A_N|A)(?![\w.])")
+INNER = re.compile(r"(?<![\w.])(?:pcd_buf_\d+\.(?:Y_N|Y|A_N|A)|pcd_and2_\d+\.(?:Y_N|Y|A_N|A|B_N|B))(?![\w.])")
 
-DECK = """routed vireo_block, two chains of eight pcd_buf, each output pair loaded by a further pcd_buf
+DECK = """routed vireo_block, two chains of eight pcd_buf and a pcd_and2 path, each output pair loaded by a further pcd_buf
 .include {header}
 .include {cells}
 .include {block}
@@ -49,12 +54,17 @@ ba0 a0 0 v = v(d)*v(clk)
 ba0_n a0_n 0 v = (1-v(d))*v(clk)
 ba1 a1 0 v = (1-v(d))*v(clk)
 ba1_n a1_n 0 v = v(d)*v(clk)
+ba2 a2 0 v = v(d)*v(clk)
+ba2_n a2_n 0 v = (1-v(d))*v(clk)
+bb2 b2 0 v = v(d)*v(clk)
+bb2_n b2_n 0 v = (1-v(d))*v(clk)
 bs0 s0 0 v = {vdd}*v(d)
 bs1 s1 0 v = {vdd}*(1-v(d))
 
-xblock clk clkb a0 a0_n a1 a1_n s0 s1 t0 t1 y0 y0_n y1 y1_n vdd vss vireo_flat
+xblock {ports} vireo_flat
 xload0 y0 y0_n clk_load clkb_load z0 z0_n vdd vss pcd_buf
 xload1 y1 y1_n clk_load clkb_load z1 z1_n vdd vss pcd_buf
+xload2 y2 y2_n clk_load clkb_load z2 z2_n vdd vss pcd_buf
 
 .control
 set num_threads=1
@@ -67,7 +77,7 @@ let power_clk = -v(clk)*i(vclk)
 let power_clkb = -v(clkb)*i(vclkb)
 meas tran integ_clk integ power_clk from=$&start to=$&stop
 meas tran integ_clkb integ power_clkb from=$&start to=$&stop
-write {raw} v(vdd) v(clk) v(clkb) i(vclk) i(vclkb) v(cycle) v(d) v(y0) v(y0_n) v(y1) v(y1_n){inner}
+write {raw} v(vdd) v(clk) v(clkb) i(vclk) i(vclkb) v(cycle) v(d) v(y0) v(y0_n) v(y1) v(y1_n) v(y2) v(y2_n){inner}
 quit
 .endc
 
@@ -86,18 +96,35 @@ def environment(name):
     return value
 
 
-def inner_nets(block, cells):
-    """The nets between chained cells in the block's netlist, each rail once."""
+def inner_nets(block, expected):
+    """The nets between clocked cells in the block's netlist, each rail once."""
     try:
         with open(block, encoding="utf-8") as stream:
             names = sorted(set(INNER.findall(stream.read())))
     except OSError as error:
         raise BenchError(f"cannot read {block}: {error.strerror}")
-    # two chains of cells / 2 stages, so cells - 2 joints of two rails
-    expected = 2 * (cells - 2)
     if len(names) != expected:
         raise BenchError(f"{block} names {len(names)} nets between cells, {expected} expected")
     return names
+
+
+def block_ports(block):
+    """Ports of vireo_flat in the extraction's order, which must be the bench's nodes."""
+    try:
+        with open(block, encoding="utf-8") as stream:
+            text = stream.read()
+    except OSError as error:
+        raise BenchError(f"cannot read {block}: {error.strerror}")
+    # a long port list goes on in continuation lines
+    text = re.sub(r"\n\+", " ", text)
+    found = re.search(r"(?im)^\.subckt\s+vireo_flat\s+(.*)$", text)
+    if found is None:
+        raise BenchError(f"{block} holds no .subckt vireo_flat")
+    ports = [port.lower() for port in found.group(1).split()]
+    if len(set(ports)) != len(ports) or set(ports) != PORTS:
+        odd = sorted(set(ports) ^ PORTS)
+        raise BenchError(f"vireo_flat in {block} has other ports than the bench drives: {' '.join(odd)}")
+    return ports
 
 
 def write_deck(folder, header, cells, block, vdd, freq, inner=()):
@@ -107,7 +134,7 @@ def write_deck(folder, header, cells, block, vdd, freq, inner=()):
     probes = "".join(f" v(xblock.{name})" for name in inner)
     text = DECK.format(header=os.path.abspath(header), cells=os.path.abspath(cells),
                        block=os.path.abspath(block), vdd=vdd, freq=freq, raw=RAW_NAME,
-                       inner=probes)
+                       inner=probes, ports=" ".join(block_ports(block)))
     path = os.path.join(folder, DECK_NAME)
     with open(path, "w", encoding="utf-8") as stream:
         stream.write(text)
@@ -130,10 +157,18 @@ def run(folder, deck):
 
 def pcd_count(source):
     _, _, instances, _ = netlist_check.read_netlist(source)
-    count = sum(1 for master, _ in instances.values() if master == "pcd_buf")
+    count = sum(1 for master, _ in instances.values() if master in CLOCKED)
     if count == 0:
-        raise BenchError(f"{source} holds no pcd_buf")
+        raise BenchError(f"{source} holds no clocked cell")
     return count
+
+
+def joint_rails(source):
+    """Nets of the source that join data pins of clocked cells and are no block port."""
+    _, ports, instances, _ = netlist_check.read_netlist(source)
+    nets = {net for master, pins in instances.values() if master in CLOCKED
+            for pin, net in pins.items() if pin in DATA_PINS}
+    return len(nets - ports)
 
 
 def levels(vectors):
@@ -226,7 +261,7 @@ def main(argv):
     try:
         folder = environment("SIGNOFF_DIR")
         cells = pcd_count(SOURCE)
-        inner = inner_nets(options.netlist, cells)
+        inner = inner_nets(options.netlist, joint_rails(SOURCE))
         deck = write_deck(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
                           options.netlist, float(environment("SIGNOFF_VDD")),
                           float(environment("SIGNOFF_FREQ")), inner)

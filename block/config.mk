@@ -1,4 +1,4 @@
-# route probe of pcd_buf in ORFS with the ihp-sg13g2 platform
+# route probe of the library's row cells in ORFS with the ihp-sg13g2 platform
 # VIREO is the project root and GRID one of cell, platform (see make block)
 export DESIGN_NAME = vireo_block
 export DESIGN_NICKNAME = vireo_block
@@ -8,13 +8,15 @@ export SYNTH_NETLIST_FILES = $(VIREO)/block/vireo_block.v
 export VERILOG_FILES = $(VIREO)/block/vireo_block.v
 export SDC_FILE = $(VIREO)/block/vireo_block.sdc
 
-export ADDITIONAL_LEFS = $(VIREO)/build/lef/pcd_buf.lef
-export ADDITIONAL_GDS = $(VIREO)/build/gds/pcd_buf.gds
+export ADDITIONAL_LEFS = $(VIREO)/build/lef/pcd_buf.lef $(VIREO)/build/lef/pcd_and2.lef
+export ADDITIONAL_GDS = $(VIREO)/build/gds/pcd_buf.gds $(VIREO)/build/gds/pcd_and2.gds
 
-# core corners on the routing grid (0.48 um in x, 0.42 um in y); the platform's
-# power ring wants a core of 100 um or more, 20 um inside the die
+# core corners on the routing grid (0.48 um in x, 0.42 um in y) and on whole
+# rows from the die's origin, where the floorplan would otherwise move them
+# (IFP-0028); the platform's power ring wants a core of 100 um or more, 20 um
+# inside the die
 export DIE_AREA = 0 0 141.12 142.38
-export CORE_AREA = 20.16 20.16 120.96 122.22
+export CORE_AREA = 20.16 22.68 120.96 120.96
 export PLACE_DENSITY = 0.65
 
 export IO_CONSTRAINTS = $(VIREO)/block/io.tcl

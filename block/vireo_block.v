@@ -1,14 +1,17 @@
-// two eight-stage pcd_buf chains on the power clocks, and two static chains
-// of two sg13g2_buf_1 in the same rows
-module vireo_block (clk, clkb, a0, a0_n, y0, y0_n, a1, a1_n, y1, y1_n, s0, t0, s1, t1);
+// two eight-stage pcd_buf chains on the power clocks, pcd_and2 behind chains
+// of one and two pcd_buf and ahead of a further one, and two static chains of
+// two sg13g2_buf_1 in the same rows
+module vireo_block (clk, clkb, a0, a0_n, y0, y0_n, a1, a1_n, y1, y1_n,
+                    a2, a2_n, b2, b2_n, y2, y2_n, s0, t0, s1, t1);
   input clk, clkb;
-  input a0, a0_n, a1, a1_n;
-  output y0, y0_n, y1, y1_n;
+  input a0, a0_n, a1, a1_n, a2, a2_n, b2, b2_n;
+  output y0, y0_n, y1, y1_n, y2, y2_n;
   input s0, s1;
   output t0, t1;
 
   wire d0_1, d0_1_n, d0_2, d0_2_n, d0_3, d0_3_n, d0_4, d0_4_n, d0_5, d0_5_n, d0_6, d0_6_n, d0_7, d0_7_n;
   wire d1_1, d1_1_n, d1_2, d1_2_n, d1_3, d1_3_n, d1_4, d1_4_n, d1_5, d1_5_n, d1_6, d1_6_n, d1_7, d1_7_n;
+  wire d2_a, d2_a_n, d2_b1, d2_b1_n, d2_b, d2_b_n, d2_y, d2_y_n;
   wire u0, u1;
 
   pcd_buf chain0_1 (.A(a0),     .A_N(a0_n),   .CLK(clk), .CLKB(clkb), .Y(d0_1), .Y_N(d0_1_n));
@@ -28,6 +31,13 @@ module vireo_block (clk, clkb, a0, a0_n, y0, y0_n, a1, a1_n, y1, y1_n, s0, t0, s
   pcd_buf chain1_6 (.A(d1_5),   .A_N(d1_5_n), .CLK(clk), .CLKB(clkb), .Y(d1_6), .Y_N(d1_6_n));
   pcd_buf chain1_7 (.A(d1_6),   .A_N(d1_6_n), .CLK(clk), .CLKB(clkb), .Y(d1_7), .Y_N(d1_7_n));
   pcd_buf chain1_8 (.A(d1_7),   .A_N(d1_7_n), .CLK(clk), .CLKB(clkb), .Y(y1),   .Y_N(y1_n));
+
+  pcd_buf gate2_a1 (.A(a2), .A_N(a2_n), .CLK(clk), .CLKB(clkb), .Y(d2_a), .Y_N(d2_a_n));
+  pcd_buf gate2_b1 (.A(b2), .A_N(b2_n), .CLK(clk), .CLKB(clkb), .Y(d2_b1), .Y_N(d2_b1_n));
+  pcd_buf gate2_b2 (.A(d2_b1), .A_N(d2_b1_n), .CLK(clk), .CLKB(clkb), .Y(d2_b), .Y_N(d2_b_n));
+  pcd_and2 gate2 (.A(d2_a), .A_N(d2_a_n), .B(d2_b), .B_N(d2_b_n), .CLK(clk), .CLKB(clkb),
+                  .Y(d2_y), .Y_N(d2_y_n));
+  pcd_buf gate2_y (.A(d2_y), .A_N(d2_y_n), .CLK(clk), .CLKB(clkb), .Y(y2), .Y_N(y2_n));
 
   sg13g2_buf_1 static0_1 (.A(s0), .X(u0));
   sg13g2_buf_1 static0_2 (.A(u0), .X(t0));

@@ -74,9 +74,9 @@ class BlockGrid(unittest.TestCase):
         script = (ROOT / "block" / "dont_touch.tcl").read_text()
         patterns = re.search(r"get_nets \{([^}]*)\}", script).group(1).split()
         _, _, instances, _ = netlist_check.read_netlist(ROOT / "block" / "vireo_block.v")
-        data = {net for master, pins in instances.values() if master == "pcd_buf"
-                for pin, net in pins.items() if pin in {"A", "A_N", "Y", "Y_N"}}
-        self.assertEqual(len(data), 36)
+        data = {net for master, pins in instances.values() if master in {"pcd_buf", "pcd_and2"}
+                for pin, net in pins.items() if pin in {"A", "A_N", "B", "B_N", "Y", "Y_N"}}
+        self.assertEqual(len(data), 50)
         loose = sorted(net for net in data if not any(fnmatch.fnmatchcase(net, pattern) for pattern in patterns))
         self.assertEqual(loose, [])
 

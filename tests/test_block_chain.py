@@ -17,10 +17,12 @@ import test_chain_levels  # noqa: E402
 VDD = test_chain_levels.VDD
 CYCLES = len(test_chain_levels.BITS)
 BENCH = os.path.join(ROOT, "benches", "block_chain.py")
+PORT_ORDER = ["clk", "clkb", "a0", "a0_n", "a1", "a1_n", "a2", "a2_n", "b2", "b2_n", "s0", "s1",
+              "t0", "t1", "y0", "y0_n", "y1", "y1_n", "y2", "y2_n", "VDD", "VSS"]
 
 
-def block_vectors(zero0=0.1, one0=VDD, zero1=0.1, one1=VDD, swap_y1=False):
-    """Outputs of the two routed chains: y0 carries the stream, y1 its complement.
+def block_vectors(zero0=0.1, one0=VDD, zero1=0.1, one1=VDD, zero2=0.1, one2=VDD, swap_y1=False):
+    """Outputs of the routed block: y0 and y2 carry the stream, y1 its complement.
 
     Each level is a number for every measured cycle or a list, one per cycle.
     """
@@ -28,11 +30,13 @@ def block_vectors(zero0=0.1, one0=VDD, zero1=0.1, one1=VDD, swap_y1=False):
         return value if isinstance(value, list) else [value] * CYCLES
 
     vectors = test_chain_levels.chain_vectors(
-        zero=[per_cycle(zero0), per_cycle(zero1)], one=[per_cycle(one0), per_cycle(one1)], stages=2)
+        zero=[per_cycle(zero0), per_cycle(zero1), per_cycle(zero2)],
+        one=[per_cycle(one0), per_cycle(one1), per_cycle(one2)], stages=3)
     vectors["v(y0)"], vectors["v(y0_n)"] = vectors.pop("v(a2)"), vectors.pop("v(an2)")
     # stage 2 of the synthetic chain carries the stream, so y1 takes its rails crossed
     true, complement = vectors.pop("v(a3)"), vectors.pop("v(an3)")
     vectors["v(y1)"], vectors["v(y1_n)"] = (true, complement) if swap_y1 else (complement, true)
+    vectors["v(y2)"], vectors["v(y2_n)"] = vectors.pop("v(a4)"), vectors.pop("v(an4)")
     return vectors
 
 
@@ -47,12 +51,12 @@ class Levels(unittest.TestCase):
         outputs, misses, vdd = block_chain.levels(block_vectors())
         self.assertEqual(misses, 0)
         self.assertAlmostEqual(vdd, VDD)
-        for name in ("y0", "y1"):
+        for name in ("y0", "y1", "y2"):
             self.assertAlmostEqual(outputs[name]["high0"], 0.1, places=6)
             self.assertAlmostEqual(outputs[name]["low1"], VDD, places=6)
 
     def test_zero_just_inside_and_past_half_vdd(self):
-        for output in ("zero0", "zero1"):
+        for output in ("zero0", "zero1", "zero2"):
             with self.subTest(output=output, side="inside"):
                 _, misses, _ = block_chain.levels(block_vectors(**{output: one_cycle(VDD / 2 - 1e-3, 0.1)}))
                 self.assertEqual(misses, 0)
@@ -61,7 +65,7 @@ class Levels(unittest.TestCase):
                 self.assertEqual(misses, 1)
 
     def test_one_just_inside_and_past_half_vdd(self):
-        for output in ("one0", "one1"):
+        for output in ("one0", "one1", "one2"):
             with self.subTest(output=output, side="inside"):
                 _, misses, _ = block_chain.levels(block_vectors(**{output: one_cycle(VDD / 2 + 1e-3, VDD)}))
                 self.assertEqual(misses, 0)
@@ -202,7 +206,22 @@ class ClockEnergy(unittest.TestCase):
 
 class Command(unittest.TestCase):
     def test_cells_of_the_block(self):
-        self.assertEqual(block_chain.pcd_count(os.path.join(ROOT, "block", "vireo_block.v")), 16)
+        self.assertEqual(block_chain.pcd_count(os.path.join(ROOT, "block", "vireo_block.v")), 21)
+
+    def test_rails_between_cells_of_the_block(self):
+        # seven joints of two rails in each chain, and four on pcd_and2's path
+        self.assertEqual(block_chain.joint_rails(os.path.join(ROOT, "block", "vireo_block.v")), 36)
+
+    def test_rails_between_cells_leave_out_ports(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "pair.v")
+            with open(path, "w") as stream:
+                stream.write("module top (a, a_n, y, y_n, clk, clkb);\n input a, a_n, clk, clkb;\n"
+                             " output y, y_n;\n wire m, m_n;\n"
+                             " pcd_buf one (.A(a), .A_N(a_n), .CLK(clk), .CLKB(clkb), .Y(m), .Y_N(m_n));\n"
+                             " pcd_buf two (.A(m), .A_N(m_n), .CLK(clk), .CLKB(clkb), .Y(y), .Y_N(y_n));\n"
+                             "endmodule\n")
+            self.assertEqual(block_chain.joint_rails(path), 2)
 
     def test_source_without_pcd_buf(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -219,12 +238,47 @@ class Command(unittest.TestCase):
             for name in ("header.spice", "cells.spice", "block.spice"):
                 paths.append(os.path.join(folder, name))
                 open(paths[-1], "w").close()
+            with open(paths[-1], "w") as stream:
+                stream.write(f".subckt vireo_flat {' '.join(PORT_ORDER)}\n.ends\n")
             with open(block_chain.write_deck(folder, *paths, 1.08, 5e6)) as stream:
                 deck = stream.read()
         for path in paths:
             self.assertIn(f".include {os.path.abspath(path)}", deck)
         self.assertIn(".param vdd=1.08", deck)
         self.assertIn("let stop = 10/5000000.0", deck)
+        self.assertIn(f"xblock {' '.join(PORT_ORDER).lower()} vireo_flat", deck)
+
+    def block(self, folder, text):
+        path = os.path.join(folder, "block.spice")
+        with open(path, "w") as stream:
+            stream.write(text)
+        return path
+
+    def test_ports_in_the_extraction_order(self):
+        with tempfile.TemporaryDirectory() as folder:
+            order = list(reversed(PORT_ORDER))
+            path = self.block(folder, f"* block\n.subckt vireo_flat {' '.join(order)}\n.ends\n")
+            self.assertEqual(block_chain.block_ports(path), [port.lower() for port in order])
+
+    def test_ports_on_continuation_lines(self):
+        with tempfile.TemporaryDirectory() as folder:
+            first, rest = " ".join(PORT_ORDER[:10]), " ".join(PORT_ORDER[10:])
+            path = self.block(folder, f".subckt vireo_flat {first}\n+ {rest}\nX0 a b c d m\n.ends\n")
+            self.assertEqual(block_chain.block_ports(path), [port.lower() for port in PORT_ORDER])
+
+    def test_port_missing_or_extra(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for ports in (PORT_ORDER[:-1], PORT_ORDER + ["z9"], PORT_ORDER[:-1] + ["y2"]):
+                with self.subTest(ports=ports[-2:]):
+                    path = self.block(folder, f".subckt vireo_flat {' '.join(ports)}\n.ends\n")
+                    with self.assertRaises(block_chain.BenchError):
+                        block_chain.block_ports(path)
+
+    def test_no_block_subcircuit(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.block(folder, f".subckt vireo_block {' '.join(PORT_ORDER)}\n.ends\n")
+            with self.assertRaises(block_chain.BenchError):
+                block_chain.block_ports(path)
 
     def test_missing_block_netlist(self):
         with tempfile.TemporaryDirectory() as folder:
