@@ -4,10 +4,13 @@ Routed block
 block/vireo_block.v is the library's block. It holds two chains of eight
 pcd_buf, each fed by a dual-rail pair at block pins (a0 and a0_n, a1 and
 a1_n) and ending at block pins (y0 and y0_n, y1 and y1_n), with every Y and
-Y_N driving the next cell's A and A_N. Two static chains of two sg13g2_buf_1
-(s0 to t0, s1 to t1) share the rows with the pcd_buf, so that kit cells and
-clocked cells are placed side by side. The remaining row cells (pcd_and2,
-pcd_fa, ifc_stl and sfa_1) join the block as each is drawn.
+Y_N driving the next cell's A and A_N. pcd_and2 (gate2) takes A from a2 and
+a2_n through one pcd_buf and B from b2 and b2_n through two, and its Y and
+Y_N drive a further pcd_buf whose outputs are the block pins y2 and y2_n.
+Two static chains of two sg13g2_buf_1 (s0 to t0, s1 to t1) share the rows
+with the clocked cells, so that kit cells and clocked cells are placed side
+by side. The remaining row cells (pcd_fa, ifc_stl and sfa_1) join the block
+as each is drawn.
 
 ``make block`` places and routes the block through OpenROAD-flow-scripts with
 the ihp-sg13g2 platform and the project's LEF, Liberty and GDS, from a clean
@@ -19,7 +22,7 @@ Power clocks
 ------------
 
 clk and clkb enter at Metal2 block pins on the bottom edge and are routed to
-the Metal2 clock tracks of every pcd_buf. They must never pass through a
+the Metal2 clock tracks of every clocked cell. They must never pass through a
 rail-powered cell, because a kit buffer on a power clock draws the clock's
 charge from VDD and returns none of it. The flow therefore keeps every
 repair step off them:
@@ -29,7 +32,8 @@ setting               value
 ====================  ==========================================================
 DONT_BUFFER_PORTS     1, so buffer_ports is never called
 set_dont_touch        clk, clkb and every base-0 data net (a0, a0_n, a1, a1_n,
-                      d0_*, d1_*, y0, y0_n, y1, y1_n), before floorplan repair
+                      a2, a2_n, b2, b2_n, d0_*, d1_*, d2_*, y0, y0_n, y1,
+                      y1_n, y2, y2_n), before floorplan repair
                       (block/dont_touch.tcl)
 SDC                   no clock is defined (block/vireo_block.sdc)
 ====================  ==========================================================
@@ -63,13 +67,14 @@ Floorplan
 item                value
 ==================  ===============================================================
 die                 141.12 × 142.38 µm
-core                from (20.16, 20.16) to (120.96, 122.22) µm in the
-                    configuration, on the routing grid; the rows cover
-                    100.80 × 98.28 µm (26 rows of 3.78 µm)
+core                from (20.16, 22.68) to (120.96, 120.96) µm, on the
+                    routing grid and on whole rows from the die's origin;
+                    26 rows of 3.78 µm cover 100.80 × 98.28 µm
 track grid          0.48 µm in x and 0.42 µm in y on Metal1 to Metal5
                     (block/tracks.tcl), layer adjustment 0.3 (block/fastroute.tcl)
-data, static pins   Metal3 on the left and right edges, y = 60.48 to 68.04 µm,
-                    the static chains' pins among the data pins (block/io.tcl)
+data, static pins   Metal3 on the left and right edges, y = 60.48 to 75.60 µm,
+                    the static chains' pins among the chains' data pins and
+                    pcd_and2's above them (block/io.tcl)
 power               the platform's grid, with its ring on TopMetal1 and TopMetal2
 fill                sg13g2_fill_1 and sg13g2_fill_2, no decap cells
 place density       0.65

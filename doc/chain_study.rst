@@ -379,3 +379,316 @@ Not run
 * receivers other than pcd_buf (ifc_stl, pcd_and2, pcd_fa)
 * widths of MNP and MNY below 0.3 and 0.4 µm, two-finger devices, and
   lengths other than 0.13 µm
+
+pcd_and2 chain study
+====================
+
+pcd_and2 has the twelve devices of xschem/pcd_and2.sch. Its p-logic stage on
+clkb holds P = A·B through the parallel pMOS MPA and MPB, gated by A and B,
+and P_N = !(A·B) through the series pMOS MPAN and MPBN, gated by A_N and B_N,
+with MPAN on the clkb side of the internal node MID_P. The cross-coupled
+nMOS MNP and MNPN regenerate the pair. The output stage on clk holds MNY
+(gate P) with the series pMOS MPYA and MPYB (gates A_N and B_N, MPYA on the
+clk side of MID_Y) for Y, and MNYN (gate P_N) with the parallel pMOS MPYNA
+and MPYNB (gates A and B) for Y_N. The paper's form, with the cross-coupled
+pMOS pair MPY (gate Y_N) and MPYN (gate Y) in place of the four output pMOS,
+is kept in the study as the reference (paper).
+
+At the start of evaluation every input is still low, so every p-logic pMOS
+conducts and both base-1 nodes follow clkb down, P through two parallel
+devices and P_N through two in series. A wrong decision of the pair leaves
+the outputs with only a raised 0, so the study reads P and P_N as well as
+the rails.
+
+Bench
+-----
+
+benches/chain_and2.py writes the deck and reads its raw file. A and B come
+from ideal base-0 pairs through pcd_buf chains of their own depth, pcd_and2
+drives a chain of further pcd_buf, and the last of them is only the load of
+the one before it, so every measured cell drives a further cell. Every
+pcd_buf is the netlist of ``signoff extract`` (build/extracted/pcd_buf.spice).
+A cell's depth counts cells from the ideal source along the deeper input.
+
+========  ======================  ===========  ================  =======
+chain     pcd_buf before A and B  pcd_and2 at  measured pcd_buf  deepest
+                                  depth        behind it         depth
+========  ======================  ===========  ================  =======
+nominal   1 and 2 (a1b2),         3            5                 8
+          2 and 1 (a2b1)
+mismatch  1 and 1                 2            1                 3
+search    1 and 2, 2 and 1        3            1                 4
+========  ======================  ===========  ================  =======
+
+The nominal chain gives each series device in turn the more degraded 0, and
+the mismatch chain gives both complement inputs the same raised 0 at once,
+which is the weakest case of A = B = 1 (design review V8). The (A, B) vectors
+of the 17 measured cycles, after two settling cycles at 00, are a de Bruijn
+sequence, so every vector follows every vector once: 00 00 01 00 10 00 11 01
+01 10 01 11 10 10 11 11 00.
+
+================  ============================================================
+figure            definition
+================  ============================================================
+margin            at the clk peak of each measured cycle, the base-1 node that
+                  should stay high (P when A·B = 1, else P_N) less the other,
+                  least over the cycles; its transition is the (A, B) pair of
+                  the cycle before and of that cycle
+decision miss     a measured cycle whose margin is below 0
+winner            least value of the node that should stay high, at the clk peak
+high0, low1       greatest 0 and least 1 of a rail pair over the evaluation
+                  half-cycles, as in the pcd_buf chain
+return1           level of the 1 rail where clk falls through vdd/4, the
+                  greatest over the cycles
+depth             least depth of a pair with high0 ≥ vdd/2, low1 ≤ vdd/2 or
+                  high0 ≥ low1, else one past the deepest pair
+================  ============================================================
+
+The limits on the extracted cell are no decision miss at any nominal
+condition, a depth of at least 7 (the data kept for six cells) at every
+nominal condition, and no mismatch sample that loses the data within three
+cells or makes a decision miss, at tt and ss. The nominal conditions are
+those of pcd_buf above, each with both input orders (48 runs). The return to
+zero has no limit.
+
+Runs
+----
+
+Every table below was printed by benches/and2_study.py on 2026-12-23, run
+from the repository root with PDK_ROOT set, on six workers, one thread a
+run. Its results go to build/study/and2_*.rst, those of ``--cell`` to
+build/study/and2_cell_*.rst.
+
+=====================================================  =====  ===========
+part                                                   runs   wall time
+=====================================================  =====  ===========
+p-logic widths (``--parts search,...``)                2,880  27 min 53 s
+output widths on the best p-logic set                  1,152  15 min 57 s
+chosen widths, nominal                                 48     1 min 12 s
+chosen widths, 30 mismatch seeds                       240    3 min 8 s
+both output forms, ss_1p08V_125C                       16     25 s
+extracted cell, nominal (``--cell``)                   48     1 min 9 s
+extracted cell, 30 mismatch seeds                      240    3 min 4 s
+=====================================================  =====  ===========
+
+The schematic parts came from ``and2_study.py --parts
+search,outputs,nominal,mismatch,forms`` and the extracted ones from
+``and2_study.py --cell build/extracted/pcd_and2.spice``. The two searches
+run at 200 points a cycle, the other parts at the bench's 400. In a probe at
+tt and 50 MHz the coarser step moved the levels by under 10 mV and the
+margin by under 1 mV.
+
+Widths
+------
+
+The widths were searched on the transmission-gate form at schematic level
+in single fingers that the drawing holds, all at L = 0.13 µm, in two steps.
+The p-logic widths were searched on the short chain with the output devices
+fixed (MNY 0.4, MPYA and MPYB 0.3, MPYNA and MPYNB 0.15 µm), and the output
+widths then on the best p-logic set with the nominal chain. Each set ran at
+all 48 nominal conditions and was ranked by its worst margin, then by its
+greatest high0. The first ranked set that kept the data over the whole chain
+with no decision miss was chosen, and where none did, the one that kept it
+deepest.
+
+=====  ============  =========================  =============================
+group  devices       role                       widths (µm)
+=====  ============  =========================  =============================
+wpp    MPA, MPB      parallel p-logic pMOS      0.3, 0.45, 0.6, 0.9, 1.2
+wps    MPAN, MPBN    series p-logic pMOS        0.6, 0.8, 1.0, 1.2
+wnp    MNP, MNPN     cross-coupled nMOS         0.15, 0.3, 0.5
+wny    MNY, MNYN     output nMOS                0.3, 0.4, 0.6, 0.8
+wpys   MPYA, MPYB    series output pMOS         0.15, 0.3, 0.5
+wpyn   MPYNA, MPYNB  parallel output pMOS       0.15, 0.3
+=====  ============  =========================  =============================
+
+The parallel pair decides the ranking. 23 of the 60 sets, all with wpp of
+0.6 µm or less and a series pair wider than the parallel one, made two or four decision misses, all at fs_1p20V_25C at 50 or 200 MHz,
+with worst margins of −0.18 to −0.81 V, after 11, 10 or 01 into 01 or after
+11 into 10. The widths that xschem/pcd_and2.sch was first drawn with (wpp
+0.6, wps 1.2, wnp 0.3 µm) are among them, with four misses. The 37 sets that
+decided every cycle had worst margins of 0.34 to 0.69 V, all at
+fs_1p08V_125C and 1 MHz. The best nine had wnp = 0.15 µm, and their margins
+lay within 8 mV of each other:
+
+===  ===  ====  ======  =====  =====
+wpp  wps  wnp   margin  depth  high0
+===  ===  ====  ======  =====  =====
+1.2  1.2  0.15  0.687   5      0.542
+0.9  1.2  0.15  0.685   5      0.541
+1.2  1.0  0.15  0.684   5      0.535
+0.9  1.0  0.15  0.682   5      0.535
+1.2  0.8  0.15  0.681   4      0.581
+1.2  0.6  0.15  0.680   4      0.651
+1.2  1.2  0.3   0.624   5      0.520
+===  ===  ====  ======  =====  =====
+
+Depth 5 is the whole short chain. Series pairs of 0.8 µm and less lost the
+data at depth 4, the pcd_buf behind the gate.
+
+On the nominal chain the output widths moved the margin by less than they
+moved the depth. Wider MNY raised the margin (0.754 V at 0.8 µm against
+0.664 V at 0.3 µm), but every set with MNY at 0.8 µm lost the data within
+three cells. At the other widths of MNY, output pMOS of 0.5 µm in the series
+pair or 0.3 µm in the parallel pair lost it at depth 3, and 0.3 µm in the
+series pair at depth 6. The only set that kept it to depth 7 was wny =
+0.6 µm with both output pMOS pairs at 0.15 µm, which was chosen:
+
+======  ====  ======  ======
+device  type  W (µm)  L (µm)
+======  ====  ======  ======
+MPA     pMOS  1.2     0.13
+MPB     pMOS  1.2     0.13
+MPAN    pMOS  1.2     0.13
+MPBN    pMOS  1.2     0.13
+MNP     nMOS  0.15    0.13
+MNPN    nMOS  0.15    0.13
+MNY     nMOS  0.6     0.13
+MNYN    nMOS  0.6     0.13
+MPYA    pMOS  0.15    0.13
+MPYB    pMOS  0.15    0.13
+MPYNA   pMOS  0.15    0.13
+MPYNB   pMOS  0.15    0.13
+======  ====  ======  ======
+
+All four p-logic pMOS sit at the row's cap of 1.2 µm, and MNP, MNPN and the
+output pMOS at the kit's least width. At 400 points a cycle the chosen set
+made no decision miss at schematic level, with a worst margin of 0.721 V
+(fs_1p08V_125C, 1 MHz, a2b1, 11 into 01). It kept the data to depth 7 or
+more at 47 of the 48 conditions, and to depth 6 at sf_1p08V_125C, 1 MHz,
+a2b1, where the pcd_buf at depth 6 reached a 0 of 0.541 V against vdd/2 of
+0.540 V. No mismatch sample lost its data or made a decision miss (least
+margin 0.828 V, ss, 1 MHz, seed 2). The paper's form at ss_1p08V_125C
+reached the same depths as the tgate form (9 up to 50 MHz, 7 at 200 MHz),
+with a gate high0 of 0.299 to 0.398 V against 0.292 to 0.391 V.
+
+Drawing
+-------
+
+The cell is 16 sites wide (7.68 × 3.78 µm, 29.03 µm²), drawn by
+layout/pcd_and2.tcl on the template. The p row holds, from the left, MPYNA
+and MPYNB between clk and Y_N, MPB and MPA on a shared clkb, P and clkb
+diffusion, the series pair MPBN and MPAN from P_N to clkb, and MPYA and MPYB
+from clk to Y. MNYN and MNY mirror each other about the cell centre in the
+n rows, and MNP and MNPN mirror about the central clkb strap, so the P and
+P_N straps sit symmetrically at x = 2.86 and 4.00 µm. P_N crosses over the
+drain of MNP into its gate and runs under the n rows to MNYN, and P runs
+under them to MNPN and MNY. The cell has no Metal2 besides its clock tracks
+and no Metal3.
+
+The largest single finger of each group that the drawing holds without
+rework is 1.2 µm for wpp and wps (the p row's pFET-to-ntap spacing), 0.5 µm
+for wnp, 0.8 µm for wny and 1.2 µm for the output pMOS (above 0.75 µm the
+output straps run under the CLK track). The drawing was built at the top and
+the bottom of each range in a scratch copy and passed Magic's rules, the
+template check and signoff's drawn checks there.
+
+``signoff extract`` gives 7.30 fF of wiring at the chosen widths. At the
+first widths it gave 7.07 fF, with P at 1.167 fF and P_N at 1.073 fF in all
+(P's poly run to MNY is the longer), 66 aF from P to P_N, and Y and Y_N each
+about 0.17 fF to clk, with no coupling extracted between Y and Y_N.
+
+After extraction
+----------------
+
+The drawn cell was extracted with ``signoff extract signoff/vireo.toml
+pcd_and2`` and run with ``and2_study.py --cell
+build/extracted/pcd_and2.spice``. Worst of the two input orders, in V; the
+Y columns are the gate's own output pair, the chain columns are worst over
+every pair of the chain:
+
+=============  ===  ======  ============  =======  ======  =========  ===========  ==========  =============  ==========  ==========
+corner         clk  margin  transition    Y high0  Y low1  Y return1  chain high0  chain low1  chain return1  depth a1b2  depth a2b1
+=============  ===  ======  ============  =======  ======  =========  ===========  ==========  =============  ==========  ==========
+tt_1p20V_25C   1    0.779   11→01 (a2b1)  0.441    1.200   0.301      0.571        1.200       0.305          9           9
+tt_1p20V_25C   5    0.801   11→01 (a2b1)  0.416    1.200   0.305      0.594        1.200       0.886          9           9
+tt_1p20V_25C   50   0.826   11→01 (a2b1)  0.377    1.200   0.688      0.632        1.200       1.059          7           9
+tt_1p20V_25C   200  0.829   11→01 (a2b1)  0.354    1.199   0.773      0.679        0.958       1.094          7           7
+ss_1p08V_125C  1    0.674   11→01 (a2b1)  0.407    1.080   0.271      0.569        1.080       0.290          7           7
+ss_1p08V_125C  5    0.691   11→01 (a2b1)  0.377    1.080   0.465      0.630        1.080       0.954          7           7
+ss_1p08V_125C  50   0.719   11→01 (a2b1)  0.334    1.080   0.709      0.687        0.508       1.007          7           7
+ss_1p08V_125C  200  0.721   11→01 (a2b1)  0.313    1.071   0.768      0.832        0.407       0.944          6           7
+fs_1p20V_25C   1    0.745   11→01 (a2b1)  0.506    1.200   0.301      0.652        1.200       0.308          8           8
+fs_1p20V_25C   5    0.734   11→01 (a2b1)  0.482    1.200   0.303      0.642        1.200       0.969          8           8
+fs_1p20V_25C   50   0.648   11→01 (a2b1)  0.446    1.200   0.810      0.650        1.199       1.085          7           8
+fs_1p20V_25C   200  0.750   11→01 (a2b1)  0.419    1.196   0.833      0.745        0.664       1.070          7           7
+fs_1p08V_125C  1    0.611   11→01 (a2b1)  0.487    1.080   0.270      0.603        1.080       0.274          7           7
+fs_1p08V_125C  5    0.640   11→01 (a2b1)  0.459    1.080   0.271      0.591        1.080       0.845          7           7
+fs_1p08V_125C  50   0.653   11→01 (a2b1)  0.418    1.080   0.649      0.672        1.011       1.022          7           7
+fs_1p08V_125C  200  0.670   11→01 (a2b1)  0.390    1.071   0.738      0.874        0.476       0.964          6           6
+sf_1p20V_25C   1    0.749   11→01 (a2b1)  0.397    1.200   0.300      0.572        1.200       0.306          9           9
+sf_1p20V_25C   5    0.773   11→01 (a2b1)  0.373    1.200   0.302      0.595        1.200       0.790          9           9
+sf_1p20V_25C   50   0.803   11→01 (a2b1)  0.333    1.200   0.729      0.645        1.200       0.949          7           9
+sf_1p20V_25C   200  0.821   11→01 (a2b1)  0.311    1.199   0.774      0.812        1.056       1.113          7           7
+sf_1p08V_125C  1    0.636   11→01 (a2b1)  0.469    1.080   0.270      0.575        1.080       0.271          7           7
+sf_1p08V_125C  5    0.649   11→01 (a2b1)  0.375    1.080   0.272      0.552        1.080       0.598          7           9
+sf_1p08V_125C  50   0.682   11→01 (a2b1)  0.326    1.080   0.605      0.605        1.078       0.826          7           7
+sf_1p08V_125C  200  0.700   11→01 (a2b1)  0.308    1.078   0.700      0.980        0.545       0.937          6           6
+=============  ===  ======  ============  =======  ======  =========  ===========  ==========  =============  ==========  ==========
+
+The extracted cell made no decision miss in any of the 48 runs. Its worst
+margin is 0.611 V (fs_1p08V_125C, 1 MHz, a2b1, after 11 into 01), about
+0.1 V below the schematic's at every condition, and the winning node never
+reached vdd at the clk peak. The gate's own outputs keep a highest 0 of
+0.31 to 0.51 V and a lowest 1 within 9 mV of vdd. At the slow corner they
+reach 0.407 V (1 MHz) and vdd − 0.009 V (200 MHz), inside the library's
+stated swing of 0.48 V and vdd − 0.03 V, which signoff/vireo.toml gives
+pcd_and2 as provisional levels.
+
+The chain behind the gate keeps the data to depth 7 or more at 43 of the 48
+conditions. It loses it at depth 6, one cell short of the limit, at 200 MHz
+at 1.08 V and 125 °C: ss (a1b2), fs and sf (both orders). There the 0 of
+the pcd_buf at depth 6 reaches 0.55 to 0.59 V against vdd/2 of 0.54 V, and
+its 1 rail is still at 0.76 to 0.96 V when clk has fallen to vdd/4, so the
+next cell starts its evaluation from a late return to zero. Deeper, the 0
+rails rise to 0.83 to 0.98 V and the 1 at depth 8 reaches only 0.41 to
+0.74 V. The pcd_buf chain alone, fed by ideal sources, keeps all eight
+stages at ss and sf_1p08V_125C and seven at fs_1p08V_125C at 200 MHz (pcd_buf
+table above), so pcd_and2 at depth 3 costs two or three cells at these
+conditions. The gate's own return to zero there is 0.69 to 0.77 V, close to
+that of the pcd_buf at depths 2 to 4.
+
+These five runs are misses of the limit and stand as
+plan:study:pcd_and2_depth in signoff/pending. Probes of the same 12 runs
+(ss, fs and sf at 1.08 V and 125 °C, 1 and 200 MHz, both orders) on
+extractions of scratch drawings with one group changed, through a driver
+that was not kept, did not reach depth 7 at all of them: MNY 0.4 µm gave 6
+(and 6 at sf, 1 MHz), MNY 0.8 µm gave 2 at fs, 1 MHz, a1b2, MNP 0.3 µm gave
+6, MPAN and MPBN 1.0 µm gave 5, and MPYA and MPYB 0.3 µm gave 6.
+
+Mismatch, both inputs through one pcd_buf, 30 seeds:
+
+=============  ======  =======  ====  ===============  ============  ========  =====  =======
+corner         clk     samples  lost  decision misses  least margin  its seed  high0  return1
+=============  ======  =======  ====  ===============  ============  ========  =====  =======
+tt_1p20V_25C   1MHz    30       0     0                0.812         19        0.528  0.301
+tt_1p20V_25C   5MHz    30       0     0                0.830         19        0.502  0.306
+tt_1p20V_25C   50MHz   30       0     0                0.857         19        0.456  0.777
+tt_1p20V_25C   200MHz  30       0     0                0.874         19        0.419  0.829
+ss_1p08V_125C  1MHz    30       0     0                0.710         19        0.477  0.271
+ss_1p08V_125C  5MHz    30       0     0                0.722         19        0.443  0.580
+ss_1p08V_125C  50MHz   30       0     0                0.750         19        0.391  0.764
+ss_1p08V_125C  200MHz  30       0     0                0.764         19        0.382  0.797
+=============  ======  =======  ====  ===============  ============  ========  =====  =======
+
+No sample lost its data within three cells or made a decision miss at either
+corner or any frequency. The least margin over the 30 samples is 0.710 V (ss,
+1 MHz, seed 19), and high0 is the greatest 0 over the three cells.
+
+The return to zero behaves as in the pcd_buf chain. At 1 MHz every 1 rail
+has followed clk to vdd/4 (0.27 to 0.31 V). From 50 MHz the gate's Y or Y_N
+is still at 0.61 to 0.83 V, and the latest rail of the chain at 0.83 to
+1.11 V, when clk falls through vdd/4. Between, the slow corner's 5 MHz runs show 0.39 to
+0.47 V at the gate.
+
+Not run for pcd_and2
+--------------------
+
+* the chain under the sign-off tool and in CI (plan:bench:chain_and2)
+* wire resistance, the ff corner, and mismatch at the skew corners
+* data streams other than the de Bruijn sequence above, and unequal input
+  chains deeper than two cells
+* pcd_and2 driving pcd_and2, or any receiver but pcd_buf
+* the paper's form after extraction, and at corners other than ss_1p08V_125C
+* two-finger devices, and widths of the cross-coupled nMOS and output pMOS
+  below the kit's least width

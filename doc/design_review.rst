@@ -142,7 +142,7 @@ The revised plan came after the first drawing of pcd_buf had been measured. Case
    * - V1
      - pcd_and2 and pcd_fa have no complementary input pin for a transmission-gate output.
      - Each output's pMOS side is a series and parallel network on the base-0 input pins, and the chain carries the deepest stack.
-     - Open, with pcd_and2 and pcd_fa (plan:cell:pcd_and2, plan:cell:pcd_fa).
+     - pcd_and2: Y has the series pMOS MPYA and MPYB on A_N and B_N from clk, and Y_N the parallel pMOS MPYNA and MPYNB on A and B (xschem/pcd_and2.sch, tests/test_chain_and2.py holds the study's cell to the schematic), and its chain study runs every transition (doc/chain_study.rst). Open with pcd_fa, whose three-device sum stack the chain must carry (plan:cell:pcd_fa).
    * - V2
      - The zero-recovery energy by ∫v·i over the delivering intervals is half of what a rail-fed driver draws.
      - Zero-recovery energy is vdd·∫max(i, 0) dt, and the integrator's hand check includes a capacitor charged from a sinusoid.
@@ -159,3 +159,34 @@ The revised plan came after the first drawing of pcd_buf had been measured. Case
      - The skew corners, which move the p-logic stage's margin, were never run.
      - The chain runs nominal at fs and sf, at 1.2 V 25 °C and at 1.08 V 125 °C, held to the same depth.
      - doc/chain_study.rst: the skew corners at both supplies, schematic and extracted. The screen of the width search runs them too, because the slow-corner ranking alone chose widths that lost the data at sf 1.08 V 125 °C and 1 MHz.
+
+The pcd_and2 section of the plan was read after pcd_buf had been measured. Cases M4 and M5 come from a schematic probe of pcd_and2 driven and loaded by the drawn, extracted pcd_buf, and V8 to V10 were found by reading the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - M4
+     - pcd_and2 with the first sizes lost the data at the slow and skew corners, and with the series pair widened it lost it in 7 and 9 of 30 mismatch samples.
+     - The series p-logic pair is sized against the parallel pair by a width search ranked by the worst p-logic decision margin over every transition and condition, before the drawing.
+     - benches/and2_study.py (doc/chain_study.rst, runs of 2026-12-23): 60 p-logic sets and 24 output sets, each at 48 nominal conditions, ranked by the worst margin at the clk peak. The widths that the schematic was first drawn with (parallel pair 0.6 µm, series pair 1.2 µm, MNP 0.3 µm) made four decision misses at fs_1p20V_25C. The first sizes of this case were not in the grid. The chosen widths (all p-logic pMOS 1.2 µm, MNP 0.15 µm, MNY 0.6 µm, output pMOS 0.15 µm), drawn and extracted, made no decision miss at any nominal condition and lost no mismatch sample within three cells at tt and ss, 1 to 200 MHz. Open: the extracted chain keeps six cells at 43 of 48 conditions and five at 200 MHz at 1.08 V 125 °C (plan:study:pcd_and2_depth).
+   * - M5
+     - A 1 rail is still at up to 0.72 V when clk has fallen to vdd/4, and the next cell's precharge waits for it.
+     - The chain bench reports each rail's level when clk falls through vdd/4, with no limit of its own.
+     - benches/chain_pcd.py and benches/chain_and2.py report return1 and return0 of every pair at that crossing (tests/test_chain_levels.py, tests/test_chain_and2.py), and doc/chain_study.rst tabulates them for pcd_buf and for pcd_and2 per condition. In CI, the signoff benches chain_pcd and chain_pcd4 print them for pcd_buf. pcd_and2's own chain under signoff is open (plan:bench:chain_and2).
+   * - V8
+     - At A = B = 1 the series pair's gates carried one raised 0 only, because the input chains differed in depth.
+     - Mismatch runs drive both inputs from chains of equal depth, and nominal runs use unequal chains once each way round.
+     - benches/and2_study.py: the nominal runs drive A and B through one and two pcd_buf in both orders (a1b2, a2b1), the mismatch runs through one each (tests/test_chain_and2.py checks the gate's depth for each arrangement).
+   * - V9
+     - A mismatch sample tips the cross-coupled pair the wrong way at A = B = 1, and the outputs show only a raised 0 under the stated swing.
+     - The count of p-logic decision misses is a spec row of the chain bench with a limit of 0.
+     - benches/chain_and2.py reads P and P_N at every clk peak and counts a cycle whose expected winner is lower as a miss (tests/test_chain_and2.py, cases just above and below a margin of 0 in both senses). The study counts them in every run and found none in the extracted cell's 48 nominal and 240 mismatch runs. The spec row itself belongs to the chain bench under signoff, which is open (plan:bench:chain_and2).
+   * - V10
+     - Six pcd_buf after pcd_and2 behind input chains of one and two cells make nine cells from the ideal source.
+     - Depth counts cells from the ideal source along the deeper input, and pcd_buf's rule holds unchanged.
+     - benches/chain_and2.py places pcd_and2 at depth max(depth_a, depth_b) + 1 and each pcd_buf behind it one deeper, and the nominal chain ends at depth 8 with a load at depth 9, as pcd_buf's own chain (tests/test_chain_and2.py). The study holds the extracted cell to depth 7 or more, as pcd_buf_chain_depth does.

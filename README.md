@@ -18,7 +18,8 @@ Other tools are used where the machine has them: xschem 3.4.7, Magic 8.3 with th
 | cell | function | size | state |
 |---|---|---|---|
 | pcd_buf | Y = A·CLK, Y_N = A_N·CLK | 5.76 × 3.78 um, 12 sites | drawn and characterised; drc, lvs, pex, lef, abutment, original, routed, logic, liberty and arcs pass; its energy and chain benches run in signoff, with two rows pending (doc/energy.rst, doc/datasheets/pcd_buf.rst) |
-| pcd_and2, pcd_fa, ifc_stl, sfa_1 | see the plan | | not drawn yet |
+| pcd_and2 | Y = A·B·CLK, Y_N = !(A·B)·CLK | 7.68 × 3.78 um, 16 sites | drawn; drc, lvs, pex, lef, abutment, original and routed pass; logic, liberty and arcs stay open until it is characterised (doc/chain_study.rst) |
+| pcd_fa, ifc_stl, sfa_1 | see the plan | | not drawn yet |
 
 ### pcd_buf
 
@@ -43,6 +44,29 @@ The p-logic stage (MPA, MPAN and the cross-coupled MNP, MNPN on CLKB) turns the 
 | clock energy per cycle in the Liberty, smallest load | 0.52 fJ at 200 MHz to 0.05 fJ at 1 MHz (typ) | same |
 | clock energy per cycle in a chain | 1.30 fJ at 50 MHz, 0.59 fJ at 1 MHz to 1.88 fJ at 200 MHz (typ); 20.8 to 21.5 fJ with no recovery | signoff bench energy_pcd_buf of 2026-12-23, doc/energy.rst |
 | stated swing | highest 0 0.48 V, lowest 1 vdd − 0.03 V on Y and Y_N; the typical corner reaches 0.490 V at 1 MHz (pending) | pcd_buf's levels in signoff/vireo.toml, from chain_pcd at the slow corner (0.475 V, vdd − 0.024 V) |
+
+### pcd_and2
+
+| port | layer | direction | meaning |
+|---|---|---|---|
+| A, A_N | Metal1, x = 1.44 and 5.28 um | input | base-0 dual-rail data, moving with CLK |
+| B, B_N | Metal1, x = 1.92 and 5.76 um | input | base-0 dual-rail data, moving with CLK |
+| CLK | Metal2 track, y = 2.94 um | input | power clock of the output stage |
+| CLKB | Metal2 track, y = 0.84 um | input | power clock of the p-logic stage, opposite phase |
+| Y, Y_N | Metal1, x = 6.72 and 0.96 um | output | base-0 dual-rail result |
+| VDD, VSS | Metal1 rails | supply | wells and taps only |
+
+The p-logic stage on CLKB holds P = A·B through the parallel pMOS MPA and MPB and P_N = !(A·B) through the series pMOS MPAN and MPBN, with the cross-coupled MNP and MNPN. Y is MNY (gate P) with the series pMOS MPYA and MPYB on A_N and B_N from CLK, and Y_N is MNYN (gate P_N) with the parallel pMOS MPYNA and MPYNB on A and B. Widths are MPA, MPB, MPAN, MPBN 1.2 um, MNP, MNPN 0.15 um, MNY, MNYN 0.6 um and the four output pMOS 0.15 um, all at L = 0.13 um, from the sizing study of doc/chain_study.rst. The cell has no Metal2 besides its clock tracks and no Metal3.
+
+| figure | value | from |
+|---|---|---|
+| area | 29.03 um² | signoff run of 2026-12-23 |
+| wiring capacitance | 7.30 fF | `signoff extract` of 2026-12-23, Magic, capacitance only |
+| p-logic decision, extracted | no miss in 48 nominal runs (tt, ss, fs, sf at both supplies, 1 to 200 MHz, both input orders); worst margin 0.611 V at fs 1.08 V 125 °C, 1 MHz | `benches/and2_study.py --cell` of 2026-12-23 |
+| chain depth, extracted | the data kept for six cells or more at 43 of 48 conditions, five cells at 200 MHz at 1.08 V 125 °C (ss, fs, sf; pending) | same |
+| mismatch, extracted | no sample of 30 lost or mis-decided within 3 cells, tt and ss at 1, 5, 50 and 200 MHz | same |
+| levels of Y and Y_N, extracted | highest 0 0.407 V and lowest 1 vdd − 0.009 V at the slow corner; 0.31 to 0.51 V and within 9 mV of vdd over all corners | same |
+| routed block | one pcd_and2 behind pcd_buf chains of one and two cells and ahead of a further pcd_buf, in the block below | `make test` of 2026-12-23 |
 
 The cell template is spec/template.toml: 3.78 um rows on CoreSite (0.48 um), rails, wells, taps and implants as sg13g2_stdcell, and two Metal2 clock tracks (CLKB at y = 0.84 um, CLK at y = 2.94 um) that stop 0.12 um inside each side of the cell, so that abutted cells of different clock phases never short. The router joins neighbouring tracks of one net. No other Metal2 enters the band of 0.31 um about either track. `layout/template_check.py` holds every cell to the template, and holds the LEF to clock pins that are their Metal2 tracks alone. It counts a signal pin only where, at a crossing of the block's routing grid (0.48 um in x, 0.42 um in y, from the cell origin), one of the kit technology LEF's single-cut Via1 has its Metal1 clear of the cell's other Metal1, and a Via2 and a Metal2 piece of the minimum area fit clear of the cell's Metal2 and Metal3 (layout/pin_access.py). The LEF's size, site and rails are judged by signoff's lef check.
 
