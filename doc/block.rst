@@ -80,27 +80,33 @@ fill                sg13g2_fill_1 and sg13g2_fill_2, no decap cells
 place density       0.65
 ==================  ===============================================================
 
-The core is far larger than the cells need (16 pcd_buf of 21.77 µm² and four
-sg13g2_buf_1 take 3.8 % of the rows), because the platform's power ring wants
-a core of 100 µm or more, 20 µm inside the die. ``make block GRID=platform``
-runs the same block on the platform's own track grid, in
-build/block/platform/ (doc/ci_budget.rst compares the two grids).
+The core is far larger than the cells need (20 pcd_buf of 21.77 µm², one
+pcd_and2 of 29.03 µm² and four sg13g2_buf_1 take 5.0 % of the rows), because
+the platform's power ring wants a core of 100 µm or more, 20 µm inside the
+die. The configured core lies on whole rows, so the floorplan builds exactly
+it. Its lower edge had been given at 20.16 µm, which the floorplan moved to
+22.68 µm (IFP-0028). In a scratch copy of commit 1ac8d87 with the core on
+whole rows, the block routed the same, violation for violation, and gave the
+same inner highest 0 at typical and 1 MHz (0.530 V).
+``make block GRID=platform`` runs the same block on the platform's own track
+grid, in build/block/platform/ (doc/ci_budget.rst compares the two grids).
 
 Results
 -------
 
 The figures below are printed by ``make block`` (block/wire_report.py, from
-6_final.def) in ``make test`` of 2026-12-23 in the work tree, the run that
-also gave the routed chain's figures below. The detailed router ended with
-0 violations (46, 31, 37, 16, 16, 7, 4, 4, 0 per iteration), and signoff's
-routed check passed.
+6_final.def) in ``make test`` of 2026-12-23 in the work tree at the commit
+that brought pcd_and2 into the block, the run that also gave the routed
+chain's figures below. The detailed router ended with 0 violations after
+12 iterations (69, 51, 44, 34, 23, 20, 14, 14, 6, 2, 2, 0), and signoff's
+routed check passed (188 devices match in LVS, no DRC violation).
 
 =================  ===========
 figure             value
 =================  ===========
 die area           20,092.67 µm²
 row area           9,906.62 µm²
-instances          16 pcd_buf, 4 sg13g2_buf_1, 2,630 fill cells
+instances          20 pcd_buf, 1 pcd_and2, 4 sg13g2_buf_1, 2,600 fill cells
 =================  ===========
 
 Routed length in µm, by layer:
@@ -109,21 +115,27 @@ Routed length in µm, by layer:
 layer      all nets  clk     clkb
 =========  ========  ======  ======
 Metal1     0         0       0
-Metal2     212.56    79.32   67.74
-Metal3     788.79    1.92    10.56
-Metal4     84.33     5.88    11.76
-Metal5     104.64    0       0
-total      1,190.31  87.12   90.06
+Metal2     231.13    84.72   60.18
+Metal3     1,187.19  26.40   26.40
+Metal4     118.02    15.66   25.20
+Metal5     117.48    0       0
+total      1,653.82  126.78  111.78
 =========  ========  ======  ======
 
 TopMetal1 and TopMetal2 carry no signal. The length is the centreline length
 of the routed segments. The cells' own clock tracks (5.52 µm in each
-pcd_buf) are not counted. block/wire_report.py fails when its sum for any
-layer, or its total, lies more than 1 µm from the last wire-length report
-of the detailed router (212, 788, 84, 104 and 1,190 µm in this run), which
-truncates to whole micrometres. The nets between chained cells are 3.07 to
-15.84 µm long, and the four output nets from the last cells to their pins
-68.16 to 79.98 µm.
+pcd_buf, 7.44 µm in pcd_and2) are not counted. block/wire_report.py fails
+when its sum for any layer, or its total, lies more than 1 µm from the last
+wire-length report of the detailed router, which truncates to whole
+micrometres. The nets between chained cells are 3.07 to 22.56 µm long, the
+six output nets from the last cells to their pins 82.02 to 107.46 µm, and
+pcd_and2's input nets from the pins 27.06 to 34.62 µm.
+
+pcd_and2's pins first sat above the chains' on the left and right edges, and
+the placer put its cells beside the start of the chains. With the pins at
+y = 40.32 to 45.36 µm the placer puts pcd_and2, its three drivers and its
+load in rows of their own, below the chains. Both placements routed with no
+violation and passed the routed check.
 
 Routed chain
 ------------
@@ -134,94 +146,107 @@ into build/block/cell/vireo_block.spice. The dummy poly of the fill cells is
 erased before extraction, because each piece is a floating node that leaves
 ngspice a singular matrix. The signoff bench block_chain
 (benches/block_chain.py) drives that netlist at both corners and at 1, 5, 50
-and 200 MHz. a0 and a0_n carry the stream 0 1 0 0 1 1 0 1 from ideal
-sources moving with clk, a1 and a1_n its complement, and s0 and s1 the
-stream and its complement at static levels. Each output pair drives a
-further pcd_buf on its own clock pair, and the block's own clock sources are
-measured over the eight cycles after two settling cycles.
+and 200 MHz, with the block's ports connected by the names of the
+extraction's subcircuit line. a0 and a0_n carry the stream 0 1 0 0 1 1 0 1
+from ideal sources moving with clk, a1 and a1_n its complement, a2, a2_n
+and b2, b2_n the stream on both of pcd_and2's inputs, so that its path
+carries the stream too, and s0 and s1 the stream and its complement at
+static levels. Each output pair drives a further pcd_buf on its own clock
+pair, and the block's own clock sources are measured over the eight cycles
+after two settling cycles.
 
 The bench reads the output pairs (y0, y0_n and y1, y1_n, the eighth cell of
-each chain) and every rail between chained cells. Magic names a rail after
-one of its pins, so the bench takes the value that a rail carries from the
-stream (the rail that is higher in the cycles where the stream is 1 carries
-it) and reads its highest 0 and lowest 1 over all 28 of them. A miss is a
-cycle in which an output pair's 0 reaches vdd/2, its 1 falls to vdd/2 or its
-0 exceeds its 1. Figures from the signoff run of ``make test`` of 2026-12-23
-in the work tree, in V:
+each chain, and y2, y2_n, the pcd_buf after pcd_and2) and every rail between
+clocked cells. Magic names a rail after one of its pins, so the bench takes
+the value that a rail carries from the stream (the rail that is higher in
+the cycles where the stream is 1 carries it) and reads its highest 0 and
+lowest 1 over all 36 of them. A miss is a cycle in which an output pair's 0
+reaches vdd/2, its 1 falls to vdd/2 or its 0 exceeds its 1. Figures from the
+signoff run of the same ``make test``, in V:
 
-=========  =====  =============  =============  =============  =============  =======
-corner     MHz    inner rails,   inner rails,   outputs,       outputs,       misses
-                  highest 0      lowest 1       highest 0      lowest 1       of 16
-=========  =====  =============  =============  =============  =============  =======
-typical    1      0.530          1.200          0.668          1.200          12
-typical    5      0.511          1.200          0.661          1.200          12
-typical    50     0.502          1.200          0.636          1.199          8
-typical    200    0.540          1.176          0.650          1.134          12
-slow       1      0.520          1.080          0.631          1.080          12
-slow       5      0.505          1.080          0.633          1.080          12
-slow       50     0.500          1.073          0.625          1.073          12
-slow       200    0.503          0.689          0.562          0.683          4
-=========  =====  =============  =============  =============  =============  =======
+=========  =====  ==========  ==========  ==========  ==========  ==========  ==========  =======
+corner     MHz    inner       inner       y0, y1      y0, y1      y2          y2          misses
+                  highest 0   lowest 1    highest 0   lowest 1    highest 0   lowest 1    of 24
+=========  =====  ==========  ==========  ==========  ==========  ==========  ==========  =======
+typical    1      0.805       1.200       0.843       1.200       0.470       1.200       8
+typical    5      0.836       1.200       0.833       0.814       0.448       1.200       8
+typical    50     0.850       1.198       0.848       0.416       0.436       1.199       8
+typical    200    0.953       0.901       0.904       0.364       0.456       1.105       8
+slow       1      0.791       1.080       0.842       0.664       0.436       1.080       8
+slow       5      0.812       1.080       0.938       0.431       0.413       1.080       8
+slow       50     0.885       0.780       0.898       0.352       0.408       1.059       8
+slow       200    0.953       0.446       0.813       0.322       0.380       0.637       8
+=========  =====  ==========  ==========  ==========  ==========  ==========  ==========  =======
 
-The routed block loses the data at its outputs at every point. Inside the
-chains the data is kept, but the highest 0 of the first seven routed stages
-(0.500 to 0.540 V) lies above the 0.490 V that the eight-stage chain reaches
-without routing (chain_pcd) and above the stated 0.48 V. At slow and
-200 MHz the 1 also falls, to 0.69 V, where the unrouted chain holds
-1.056 V. Rows block_chain_misses, block_chain_high0, block_chain_inner_high0
-and block_chain_drop1 stand open in signoff/pending.
+pcd_and2's path keeps its data at every point, with a highest 0 of 0.38 to
+0.47 V at its block outputs y2 and y2_n, inside the stated 0.48 V, after
+96 and 107 µm of wire. Its 1 falls to 0.64 V at slow and 200 MHz. The two
+pcd_buf chains lose it: their outputs miss in 8 of the 24 measured
+output-pair cycles at every point, and rails inside them reach a 0 of 0.79
+to 0.95 V. Rows block_chain_misses, block_chain_high0,
+block_chain_inner_high0 and block_chain_drop1 stand open in signoff/pending.
 
-The outputs fail through coupling. In the extraction each output carries 6.0
-to 7.0 fF, of which 1.0 to 1.9 fF couples to the other chain's outputs,
-which carry the complement. y0, y0_n and y1_n also couple 1.4 to 2.6 fF to
-the static chains' wires (t0, t1). The first routing, without the spacing rule, ran y0 beside y0_n
-to the pins with 9.8 fF between them out of 14.6 fF (4.4 fF of 10.9 fF in
-OpenRCX's extraction of the same block). In ``signoff sim`` of block_chain
-on that block (commit 9ea9cc3) it lifted the 0 of y0 to 0.93 V at 1 MHz
-(typical) and, from 5 MHz, held the 1 of y0 below 0.85 V, because the
-rising rail had to charge its partner too. The spacing rule removed the coupling within
-each pair and brought the 1 back to vdd up to 50 MHz. Put on the block's
-input and output nets alone, the rule routed in 7 s of detailed routing
-against 38 s, but the chains lost the data inside, with a rail between
-cells at 1.09 V where it should be 0 (typical, 1 MHz, ``signoff sim`` of
-block_chain on that routing, 2026-12-23). Spacings of 1.0 µm did not
-route: with hard spacing the router stopped at 34 violations after
-16 iterations, and with the rule also on the static nets it stood at 54
-after five, and both runs were stopped.
+The cause inside the chains is not traced. In this routing d0_6, from the
+sixth cell of chain 0 to the seventh, runs 2.88 µm of Metal2 horizontally at
+y = 57.96 µm, 0.22 µm from the CLK track of the cells in its row, and the
+extraction gives it 0.87 fF to clk out of 1.92 fF. The spacing rule of
+block/spacing.tcl keeps the base-0 wires 0.6 µm from other wires but not
+from the cells' own pins. The 36 rails between cells carry 0.23 to 1.01 fF
+to clk, though, and pcd_and2's own Y and Y_N carry 0.77 and 1.01 fF while
+its path keeps the data, so the coupling to clk alone does not say which
+rails fail. Before pcd_and2 joined the block, the same chains routed
+differently and kept their data inside (highest 0 0.500 to 0.540 V at the
+same eight points, ``make test`` of commit 1ac8d87). Where the router puts
+each wire decides what the chain keeps.
 
-On the platform's track grid (``make block GRID=platform`` and ``signoff
-sim`` of block_chain with ``-D grid=platform``, 2026-12-23) the same block
-routes in 13 s of detailed routing, its routed check passes, and its levels
-differ: the outputs miss no cycle at typical up to 50 MHz and at slow and
-1 MHz, but 4 at typical and 200 MHz and 4 to 12 at the slow corner from
-5 MHz, and a rail between cells reaches a 0 of 0.75
-to 0.83 V at every point. What the chain keeps depends on where the router
-puts each wire, and the cells' track grid stays the block's grid.
+The outputs also fail through coupling. In the routing before pcd_and2 each
+output carried 6.0 to 7.0 fF, of which 1.0 to 1.9 fF coupled to the other
+chain's outputs, which carry the complement, and y0, y0_n and y1_n 1.4 to
+2.6 fF to the static chains' wires (t0, t1). The first routing, without the
+spacing rule, ran y0 beside y0_n to the pins with 9.8 fF between them out of
+14.6 fF (4.4 fF of 10.9 fF in OpenRCX's extraction of the same block). In
+``signoff sim`` of block_chain on that block (commit 9ea9cc3) it lifted the
+0 of y0 to 0.93 V at 1 MHz (typical) and, from 5 MHz, held the 1 of y0 below
+0.85 V, because the rising rail had to charge its partner too. The spacing
+rule removed the coupling within each pair and brought the 1 back to vdd up
+to 50 MHz. Put on the block's input and output nets alone, the rule routed
+in 7 s of detailed routing against 38 s, but the chains lost the data
+inside, with a rail between cells at 1.09 V where it should be 0 (typical,
+1 MHz, ``signoff sim`` of block_chain on that routing, 2026-12-23). Spacings
+of 1.0 µm did not route: with hard spacing the router stopped at 34
+violations after 16 iterations, and with the rule also on the static nets it
+stood at 54 after five, and both runs were stopped.
 
-A pcd output therefore cannot drive a long route beside moving wires.
-The block's outputs need their receiver next to the last cell, which
-ifc_stl will be once drawn, or a shield of the rails, before the block can
-carry data to its pins.
+On the platform's track grid (``make block GRID=platform``, ``signoff run
+signoff/vireo.toml --only routed -D grid=platform`` and ``signoff sim`` of
+block_chain with ``-D grid=platform`` at typical and 1 MHz, 2026-12-23, with
+pcd_and2) the block routes with 0 violations after seven iterations (107,
+59, 65, 18, 12, 3, 0) and 1,626.29 µm of wire, its routed check passes, and
+at that point the highest 0 is 0.625 V inside, 0.586 V on y0 and y1 and
+0.708 V on y2.
+
+A pcd output therefore cannot drive a long route beside moving wires. The block's
+outputs need their receiver next to the last cell, which ifc_stl will be
+once drawn, or a shield of the rails, before the block can carry data to its
+pins.
 
 The bench's clock energy of the whole block, per cycle, with .meas integ
-and numpy agreeing within 0.86 % at every point:
+and numpy agreeing within 1.2 % at every point:
 
 =========  =====  ==========  ===========  ================
 corner     MHz    net, fJ     per cell,    zero recovery,
                               fJ           per cell, fJ
 =========  =====  ==========  ===========  ================
-typical    1      27.6        1.73         32.3
-typical    50     59.0        3.69         31.3
-typical    200    90.9        5.68         30.8
-slow       1      27.0        1.69         26.2
-slow       200    86.7        5.42         23.5
+typical    1      35.0        1.67         33.5
+typical    50     73.5        3.50         32.6
+typical    200    110.5       5.26         31.9
+slow       1      33.5        1.59         26.9
+slow       200    105.7       5.03         24.7
 =========  =====  ==========  ===========  ================
 
-Per cell, the routed block draws 2.9 times the net energy of the single
-driven cell of energy_pcd_buf at 1 MHz (0.593 fJ, typical) and about 1.5
-times its zero-recovery energy (20.8 fJ). The block's figure includes the
-routing and the first stages driven from ideal sources, so the two are not
-the same measurement. The clock wiring adds 8.3 fF to clk in Magic's
-extraction (28.4 fF on the net less 16 × 1.25 fF inside the cells) and
-7.7 fF in OpenRCX's, and the output nets carry 6.0 to 7.0 fF in Magic's and
-6.3 to 7.3 fF in OpenRCX's.
+A cell here is one of the 21 clocked cells. Per cell, the routed block draws
+2.8 times the net energy of the single driven pcd_buf of energy_pcd_buf at
+1 MHz (0.593 fJ, typical) and about 1.6 times its zero-recovery energy
+(20.8 fJ). The block's figure includes the routing, the first stages driven
+from ideal sources and a pcd_and2 whose chains have lost data, so the two
+are not the same measurement.

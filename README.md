@@ -39,7 +39,7 @@ The p-logic stage (MPA, MPAN and the cross-coupled MNP, MNPN on CLKB) turns the 
 | wiring capacitance | 5.01 fF | `signoff extract` of 2026-12-22, Magic, capacitance only |
 | chain depth, extracted | all 8 stages kept at tt and ss at 1, 5, 50 and 200 MHz, and at fs and sf but for 7 at fs 1.08 V 125 °C at 200 MHz | signoff bench chain_pcd of 2026-12-23; fs and sf by `benches/chain_study.py --cell`, doc/chain_study.rst |
 | mismatch, extracted | no sample of 30 lost within 3 stages, tt and ss at 1, 5, 50 and 200 MHz | signoff bench chain_pcd4 of 2026-12-23 |
-| routed block | 16 pcd_buf and 4 sg13g2_buf_1 in a 141.12 × 142.38 um die, 0 detailed-route violations at the ninth iteration, DRC and LVS of the block pass; clk 87.12 um and clkb 90.06 um of routing; the routed chain keeps the data inside (highest 0 0.500 to 0.540 V) and loses it at the block's outputs (pending) | `make test` of 2026-12-23, signoff bench block_chain, doc/block.rst |
+| routed block | 20 pcd_buf, 1 pcd_and2 and 4 sg13g2_buf_1 in a 141.12 × 142.38 um die, 0 detailed-route violations at the twelfth iteration, DRC and LVS of the block pass; clk 126.78 um and clkb 111.78 um of routing; the routed pcd_buf chains lose the data inside (highest 0 0.79 to 0.95 V) and at the block's outputs (pending) | `make test` of 2026-12-23, signoff bench block_chain, doc/block.rst |
 | CLK to Y delay at 50 MHz (4.0967 ns) and 5 fF | 0.639 ns rising, 0.406 ns falling (typ); 1.125 and 1.326 ns (slow) | lib/vireo_*.lib, `make char` of 2026-12-23, doc/characterisation.rst |
 | clock energy per cycle in the Liberty, smallest load | 0.52 fJ at 200 MHz to 0.05 fJ at 1 MHz (typ) | same |
 | clock energy per cycle in a chain | 1.30 fJ at 50 MHz, 0.59 fJ at 1 MHz to 1.88 fJ at 200 MHz (typ); 20.8 to 21.5 fJ with no recovery | signoff bench energy_pcd_buf of 2026-12-23, doc/energy.rst |
@@ -66,13 +66,13 @@ The p-logic stage on CLKB holds P = A·B through the parallel pMOS MPA and MPB a
 | chain depth, extracted | the data kept for six cells or more at 43 of 48 conditions, five cells at 200 MHz at 1.08 V 125 °C (ss, fs, sf; pending) | same |
 | mismatch, extracted | no sample of 30 lost or mis-decided within 3 cells, tt and ss at 1, 5, 50 and 200 MHz | same |
 | levels of Y and Y_N, extracted | highest 0 0.407 V and lowest 1 vdd − 0.009 V at the slow corner; 0.31 to 0.51 V and within 9 mV of vdd over all corners | same |
-| routed block | one pcd_and2 behind pcd_buf chains of one and two cells and ahead of a further pcd_buf, in the block below | `make test` of 2026-12-23 |
+| routed block | one pcd_and2 behind pcd_buf chains of one and two cells and ahead of a further pcd_buf; the path keeps the data to the block's pins y2 and y2_n (highest 0 0.38 to 0.47 V) at both corners and 1 to 200 MHz | `make test` of 2026-12-23, signoff bench block_chain, doc/block.rst |
 
 The cell template is spec/template.toml: 3.78 um rows on CoreSite (0.48 um), rails, wells, taps and implants as sg13g2_stdcell, and two Metal2 clock tracks (CLKB at y = 0.84 um, CLK at y = 2.94 um) that stop 0.12 um inside each side of the cell, so that abutted cells of different clock phases never short. The router joins neighbouring tracks of one net. No other Metal2 enters the band of 0.31 um about either track. `layout/template_check.py` holds every cell to the template, and holds the LEF to clock pins that are their Metal2 tracks alone. It counts a signal pin only where, at a crossing of the block's routing grid (0.48 um in x, 0.42 um in y, from the cell origin), one of the kit technology LEF's single-cut Via1 has its Metal1 clear of the cell's other Metal1, and a Via2 and a Metal2 piece of the minimum area fit clear of the cell's Metal2 and Metal3 (layout/pin_access.py). The LEF's size, site and rails are judged by signoff's lef check.
 
 ## Characterisation
 
-`make char` runs the project's characteriser, char/char.tcl, on the netlists of `signoff extract`, and writes build/lib/vireo_typ_1p20V_25C.lib and build/lib/vireo_slow_1p08V_125C.lib for the library, build/lib/kitref_*.lib for the kit's sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1 and sg13g2_xor2_1, and build/verilog/pcd_buf.v from the typical Liberty. Clocked cells are characterised with the data pair moving with CLK on a 4 × 4 grid whose transitions are those of a sinusoidal power clock at 200, 50, 5 and 1 MHz. signoff/kitref.toml holds the characteriser to the kit's own tables. The method and results are in doc/characterisation.rst.
+`make char` runs the project's characteriser, char/char.tcl, for the cells that it describes (CHAR_CELLS in the Makefile, pcd_buf today), on the netlists of `signoff extract`, and writes build/lib/vireo_typ_1p20V_25C.lib and build/lib/vireo_slow_1p08V_125C.lib for the library, build/lib/kitref_*.lib for the kit's sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1 and sg13g2_xor2_1, and build/verilog/pcd_buf.v from the typical Liberty. Clocked cells are characterised with the data pair moving with CLK on a 4 × 4 grid whose transitions are those of a sinusoidal power clock at 200, 50, 5 and 1 MHz. signoff/kitref.toml holds the characteriser to the kit's own tables. The method and results are in doc/characterisation.rst.
 
 ## Energy and levels
 
@@ -80,7 +80,7 @@ Three signoff benches run pcd_buf's extracted netlist at both corners. energy_pc
 
 ## Routed block
 
-block/ places and routes the library's block through OpenROAD-flow-scripts with the ihp-sg13g2 platform: two chains of eight pcd_buf (Y and Y_N into the next A and A_N) on clk and clkb from Metal2 block pins, with two static chains of two sg13g2_buf_1 in the same rows. `make block` runs the flow once from a clean folder under build/block/, prints each step's time and the detailed-route violations per iteration, and leaves 6_final.odb and 6_final.gds in build/block/cell/, which signoff's routed check reads. It then runs block/netlist_check.py, which requires the final netlist to hold exactly the instances of block/vireo_block.v besides fill cells and clk and clkb to reach only CLK and CLKB pins, and block/wire_report.py, which prints the die, the cells and the routed length of every layer, for all nets and for clk and clkb, and fails when they disagree with the detailed router's own report. The flow never buffers the power clocks (DONT_BUFFER_PORTS = 1, set_dont_touch on clk, clkb and the base-0 nets, no SDC clock), and the fault clkb_buffer plants a kit buffer on clkb that the netlist check must catch. The base-0 nets keep 0.6 um from other wires (block/spacing.tcl). `make block` also extracts the routed block with Magic (block/extract.tcl), and the signoff bench block_chain simulates that netlist: inside the chains the data is kept, but the outputs, each driving about 70 um of wire to its pin, lose it at every corner and frequency, and four rows stand open. The floorplan, settings and figures are in doc/block.rst. `make block GRID=platform` runs the same block on the platform's track grid, and `signoff run signoff/vireo.toml --only routed -D grid=platform` judges it.
+block/ places and routes the library's block through OpenROAD-flow-scripts with the ihp-sg13g2 platform: two chains of eight pcd_buf (Y and Y_N into the next A and A_N) and a pcd_and2 behind chains of one and two pcd_buf and ahead of a further one, on clk and clkb from Metal2 block pins, with two static chains of two sg13g2_buf_1 in the same rows. `make block` runs the flow once from a clean folder under build/block/, prints each step's time and the detailed-route violations per iteration, and leaves 6_final.odb and 6_final.gds in build/block/cell/, which signoff's routed check reads. It then runs block/netlist_check.py, which requires the final netlist to hold exactly the instances of block/vireo_block.v besides fill cells and clk and clkb to reach only CLK and CLKB pins, and block/wire_report.py, which prints the die, the cells and the routed length of every layer, for all nets and for clk and clkb, and fails when they disagree with the detailed router's own report. The flow never buffers the power clocks (DONT_BUFFER_PORTS = 1, set_dont_touch on clk, clkb and the base-0 nets, no SDC clock), and the fault clkb_buffer plants a kit buffer on clkb that the netlist check must catch. The base-0 nets keep 0.6 um from other wires (block/spacing.tcl). `make block` also extracts the routed block with Magic (block/extract.tcl), and the signoff bench block_chain simulates that netlist: pcd_and2's path keeps the data to its pins, but the two pcd_buf chains lose it inside and at their outputs at every corner and frequency, and four rows stand open. The floorplan, settings and figures are in doc/block.rst. `make block GRID=platform` runs the same block on the platform's track grid, and `signoff run signoff/vireo.toml --only routed -D grid=platform` judges it.
 
 ## Repository
 
@@ -89,7 +89,7 @@ block/ places and routes the library's block through OpenROAD-flow-scripts with 
 | xschem/ | schematics, symbols, xschemrc and the netlist rule |
 | layout/ | template.tcl, CELL.tcl, the Magic driver build.tcl, lef_cuts.py (adds the Via1 cuts to the LEF obstructions), the template check and pin_access.py |
 | spec/ | template.toml |
-| benches/ | SPICE benches, their post-processing, the energy integrator and the chain study driver |
+| benches/ | SPICE benches, their post-processing, the energy integrator, the chain study drivers of pcd_buf (chain_study.py) and pcd_and2 (and2_study.py, with its chain bench chain_and2.py) |
 | block/ | the block's netlist, SDC, ORFS configuration, flow Tcl, block.mk, the final-netlist check and the wire report |
 | char/ | the characteriser (char.tcl, with the cell descriptions, decks, measurements and Liberty writer beside it), the Verilog generator verilog.tcl and the datasheet generator datasheet.py |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, copied from build/ by `make views` |
