@@ -12,7 +12,6 @@ import argparse
 import collections
 import itertools
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -101,21 +100,11 @@ Job = collections.namedtuple("Job", "cell corner frequency seed depths after ste
 
 
 def check_sizes(sizes):
-    if len(sizes) != len(GROUPS):
-        raise StudyError(f"{len(GROUPS)} widths expected, {len(sizes)} given")
-    for group, width in zip(GROUPS, sizes):
-        if not MINIMUM_WIDTH <= width <= LIMITS[group]:
-            raise StudyError(f"{group} = {width:g} um is outside {MINIMUM_WIDTH:g} to "
-                             f"{LIMITS[group]:g} um")
+    chain_study.check_sizes(sizes, GROUPS, LIMITS)
 
 
 def parse_sizes(text):
-    try:
-        sizes = tuple(float(width) for width in text.split(","))
-    except ValueError:
-        raise StudyError(f"cannot read widths from '{text}'")
-    check_sizes(sizes)
-    return sizes
+    return chain_study.parse_sizes(text, GROUPS, LIMITS)
 
 
 def schematic_cell(form, sizes):
@@ -125,18 +114,7 @@ def schematic_cell(form, sizes):
 
 
 def read_cell(path, name="pcd_and2", ports=PORTS):
-    """The named subcircuit of a netlist file, such as the one signoff extract writes."""
-    if not os.path.isfile(path):
-        raise StudyError(f"no netlist {path}")
-    with open(path) as handle:
-        text = handle.read()
-    found = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends\b", text)
-    if not found:
-        raise StudyError(f"{path} holds no .subckt {name} ... .ends")
-    listed = found.group(1).split()
-    if [port.upper() for port in listed] != ports:
-        raise StudyError(f"{name} in {path} has ports {' '.join(listed)}, not {' '.join(ports)}")
-    return found.group(0) + "\n"
+    return chain_study.read_cell(path, name, ports) + "\n"
 
 
 class Runner(chain_study.Runner):
@@ -343,14 +321,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
-        allowed = CELL_PARTS if options.cell else PARTS
-        parts = options.parts.split(",") if options.parts else list(allowed)
-        wrong = [part for part in parts if part not in allowed]
-        if wrong:
-            raise StudyError(f"parts {', '.join(wrong)} are not among {', '.join(allowed)}")
-        if options.cell and options.sizes:
-            raise StudyError("--sizes applies to the schematic cell, not to --cell")
-
+        parts = chain_study.chosen_parts(options, PARTS, CELL_PARTS)
         sizes = parse_sizes(options.sizes) if options.sizes else DRAWN
         cell = read_cell(options.cell) if options.cell else None
         buffer = read_cell(BUFFER, "pcd_buf", chain_study.PORTS)

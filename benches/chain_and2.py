@@ -156,20 +156,6 @@ def deck(depth_a, depth_b, after, frequency=50e6, steps=STEPS_PER_CYCLE):
     return "\n".join(lines) + "\n"
 
 
-def input_bits(vectors, cycles, name):
-    data = chain_pcd.vector(vectors, f"v({name})")
-    bits = []
-    for index, _, half in cycles:
-        values = data[half]
-        if numpy.all(numpy.abs(values) < 1e-3):
-            bits.append(0)
-        elif numpy.all(numpy.abs(values - 1) < 1e-3):
-            bits.append(1)
-        else:
-            raise LevelError(f"v({name}) is not a steady 0 or 1 in cycle {index}")
-    return bits
-
-
 def stage_numbers(vectors, prefix):
     rails = {"": set(), "_n": set()}
     for name in vectors:
@@ -208,8 +194,8 @@ def levels(vectors):
     """Levels of every measured pair with its depth, the decisions, and vdd."""
     vdd = chain_pcd.supply(vectors)
     cycles = chain_pcd.measured_cycles(vectors, vdd)
-    a_bits = input_bits(vectors, cycles, "da")
-    b_bits = input_bits(vectors, cycles, "db")
+    a_bits = chain_pcd.steady_bits(vectors, cycles, "da")
+    b_bits = chain_pcd.steady_bits(vectors, cycles, "db")
     seen = transitions(list(zip(a_bits, b_bits)))
     if len(seen) != 16:
         raise LevelError(f"the measured vectors hold {len(seen)} of the 16 transitions")

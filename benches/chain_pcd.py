@@ -148,8 +148,9 @@ def level_at(values, place):
     return float(values[step] + fraction * (values[step + 1] - values[step]))
 
 
-def data_bits(vectors, cycles):
-    data = vector(vectors, "v(d)")
+def steady_bits(vectors, cycles, name):
+    """The bit that a data source holds over each evaluation half-cycle."""
+    data = vector(vectors, f"v({name})")
     bits = []
     for index, _, half in cycles:
         values = data[half]
@@ -158,7 +159,12 @@ def data_bits(vectors, cycles):
         elif numpy.all(numpy.abs(values - 1) < 1e-3):
             bits.append(1)
         else:
-            raise LevelError(f"v(d) is not a steady 0 or 1 in cycle {index}")
+            raise LevelError(f"v({name}) is not a steady 0 or 1 in cycle {index}")
+    return bits
+
+
+def data_bits(vectors, cycles):
+    bits = steady_bits(vectors, cycles, "d")
 
     pairs = set(zip(bits, bits[1:]))
     missing = {(0, 0), (0, 1), (1, 0), (1, 1)} - pairs

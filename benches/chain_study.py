@@ -95,21 +95,21 @@ class StudyError(Exception):
     pass
 
 
-def check_sizes(sizes):
-    if len(sizes) != len(GROUPS):
-        raise StudyError(f"{len(GROUPS)} widths expected, {len(sizes)} given")
-    for group, width in zip(GROUPS, sizes):
-        if not MINIMUM_WIDTH <= width <= LIMITS[group]:
+def check_sizes(sizes, groups=GROUPS, limits=LIMITS):
+    if len(sizes) != len(groups):
+        raise StudyError(f"{len(groups)} widths expected, {len(sizes)} given")
+    for group, width in zip(groups, sizes):
+        if not MINIMUM_WIDTH <= width <= limits[group]:
             raise StudyError(f"{group} = {width:g} um is outside {MINIMUM_WIDTH:g} to "
-                             f"{LIMITS[group]:g} um")
+                             f"{limits[group]:g} um")
 
 
-def parse_sizes(text):
+def parse_sizes(text, groups=GROUPS, limits=LIMITS):
     try:
         sizes = tuple(float(width) for width in text.split(","))
     except ValueError:
         raise StudyError(f"cannot read widths from '{text}'")
-    check_sizes(sizes)
+    check_sizes(sizes, groups, limits)
     return sizes
 
 
@@ -120,18 +120,18 @@ def schematic_cell(form, sizes):
     return CELL.format(gate=gate, gate_n=gate_n, **widths)
 
 
-def read_cell(path):
-    """The pcd_buf subcircuit of a netlist file, such as the one signoff extract writes."""
+def read_cell(path, name="pcd_buf", ports=PORTS):
+    """The named subcircuit of a netlist file, such as the one signoff extract writes."""
     if not os.path.isfile(path):
         raise StudyError(f"no netlist {path}")
     with open(path) as handle:
         text = handle.read()
-    found = re.search(r"(?ims)^\.subckt\s+pcd_buf\s+(.*?)$(.*?)^\.ends\b", text)
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends\b", text)
     if not found:
-        raise StudyError(f"{path} holds no .subckt pcd_buf ... .ends")
-    ports = found.group(1).split()
-    if [port.upper() for port in ports] != PORTS:
-        raise StudyError(f"pcd_buf in {path} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
+        raise StudyError(f"{path} holds no .subckt {name} ... .ends")
+    listed = found.group(1).split()
+    if [port.upper() for port in listed] != ports:
+        raise StudyError(f"{name} in {path} has ports {' '.join(listed)}, not {' '.join(ports)}")
     return found.group(0)
 
 
@@ -508,6 +508,18 @@ PARTS = ("forms", "search", "nominal", "mismatch")
 CELL_PARTS = ("nominal", "mismatch")
 
 
+def chosen_parts(options, parts=PARTS, cell_parts=CELL_PARTS):
+    """The parts to run from --parts, --cell and --sizes, all of them when none is named."""
+    allowed = cell_parts if options.cell else parts
+    chosen = options.parts.split(",") if options.parts else list(allowed)
+    wrong = [part for part in chosen if part not in allowed]
+    if wrong:
+        raise StudyError(f"parts {', '.join(wrong)} are not among {', '.join(allowed)}")
+    if options.cell and options.sizes:
+        raise StudyError("--sizes applies to the schematic cell, not to --cell")
+    return chosen
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--parts", help=f"comma-separated, from {', '.join(PARTS)}; all by default, "
@@ -518,14 +530,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
-        allowed = CELL_PARTS if options.cell else PARTS
-        parts = options.parts.split(",") if options.parts else list(allowed)
-        wrong = [part for part in parts if part not in allowed]
-        if wrong:
-            raise StudyError(f"parts {', '.join(wrong)} are not among {', '.join(allowed)}")
-        if options.cell and options.sizes:
-            raise StudyError("--sizes applies to the schematic cell, not to --cell")
-
+        parts = chosen_parts(options)
         sizes = parse_sizes(options.sizes) if options.sizes else DRAWN
         cell = read_cell(options.cell) if options.cell else None
         prefix = "cell_" if options.cell else ""
