@@ -11,27 +11,36 @@ each check.
 CI today
 --------
 
-The times below are from ``.ci/run`` on fresh clones of commit ed31467 of
-2026-12-23, with an empty HOME and a copy of the shared folder beside the
-clone, once on all eight cores and once pinned to two (``taskset -c 0,1``),
-as their logs print them. The whole ``make test`` took 6 min 19 s on eight
-cores and 16 min 13 s on two.
+The times below are from ``.ci/run`` on fresh clones with an empty HOME and
+a copy of the shared folder beside the clone, as their logs print them: on
+all eight cores at commit ab6ea0e and pinned to two (``taskset -c 0,1``) at
+commit 45fb5b4 of 2026-12-23, which differ only in documents. The whole
+``make test`` took 6 min 38 s on eight cores and 15 min 23 s on two.
 
 ==========  =================================================  =========================  =======  =======
 step        what it runs                                       runs                       8 cores  2 cores
 ==========  =================================================  =========================  =======  =======
-unit        424 unit tests, with ngspice runs of the chain,    424 tests                  53 s     63 s
+unit        502 unit tests, with ngspice runs of the chain,    502 tests                  40 s     45 s
             the energy hand checks and the sg13g2_inv_1 deck
-all         xschem netlist, Magic layout and LEF of pcd_buf    3 tool runs                1 s      2 s
-char        extraction, characterisation of both               5 extractions, 20          73 s     172 s
+all         xschem netlists, Magic layouts and LEF of pcd_buf  6 tool runs                2 s      2 s
+            and pcd_and2
+char        extraction, characterisation of both               6 extractions, 20          66 s     120 s
             configurations at both corners, Verilog            sessions
-template    template check, committed and built LEF            2                          0 s      1 s
-block       the block flow, its Magic extraction, netlist      1 flow of 19 steps, 1      67 s     145 s
+template    template check, committed and built LEF, both      4                          2 s      2 s
+            cells
+block       the block flow, its Magic extraction, netlist      1 flow of 19 steps, 1      96 s     165 s
             check and wire report                              extraction
-signoff     ``signoff run`` of signoff/vireo.toml, then of     see below                  185 s    590 s
+signoff     ``signoff run`` of signoff/vireo.toml, then of     see below                  192 s    589 s
             signoff/kitref.toml
 datasheets  char/datasheet.py on the library's run             1                          0 s      0 s
 ==========  =================================================  =========================  =======  =======
+
+pcd_and2 is drawn and in the drawn checks, but not characterised, so the
+char step still characterises pcd_buf alone (``-cells``) and no bench of
+pcd_and2 runs in CI yet. Its sizing study (benches/and2_study.py,
+doc/chain_study.rst) runs by hand and never in CI. With pcd_and2 the block
+holds 21 clocked cells, and its detailed route took 121 s on two cores,
+against 87 s for the block of 16 pcd_buf.
 
 The unit step runs in one process, so it gains nothing from more cores. The
 block flow's steps run one after another, and only the detailed router uses
@@ -49,18 +58,20 @@ Signoff run
 -----------
 
 signoff runs its checks side by side, so on two cores they share the cores.
-The library's run took 580 s on two cores and 180 s on eight, and the kit
-reference run about 10 s. The checks' own times on two cores were lock, lef,
-original, rebuilt, liberty, pex and lvs at 1 s or less, drc 27 s, logic
-53 s, abutment 60 s, routed 67 s, arcs 70 s, spec 509 s and faults 72 s.
-The faults check starts once the spec check has ended.
+The library's run took about 580 s on two cores and 180 s on eight, and the
+kit reference run about 10 s. The checks' own times on two cores at commit
+45fb5b4 were lock, lef, original, rebuilt, liberty, pex and lvs at 2 s or
+less, logic 6 s, abutment 42 s, drc 43 s, routed 44 s, arcs 44 s, spec 492 s
+and faults 85 s. The faults check starts once the spec check has ended.
 
 The spec check runs pcd_buf's four benches on its extracted netlist and
 block_chain on the block's own extraction (doc/block.rst), each once for
 every corner, frequency and sample that its rows name, and shares a run
 between rows that name the same point. A run's time is taken from its
 folder's files, from the deck's or command's start to the end of its post
-script, so it includes the runs' contention for the cores.
+script, so it includes the runs' contention for the cores. The table is
+from the runs of commit ed31467, before pcd_and2 joined the block, and was
+not measured again at 45fb5b4.
 
 ==============  ============================================  ====  ===========  ===========  ========
 bench           runs                                          runs  per run, 8   per run, 2   sum, 2

@@ -33,7 +33,7 @@ The steps of pcd_buf are: 1 layout through the drawn checks, 2 the stage form an
      - high
      - CI exceeds 60 minutes on two cores at 7 x 7 grids for every cell.
      - 4 x 4 grids for clocked cells, many points per ngspice session, benches only inside signoff, and a measured CI budget.
-     - The characteriser runs every point of an arc in one ngspice session, with 4 x 4 grids for clocked cells (char/char.tcl), and benches run only as signoff [[bench]] entries. CI's log prints the time of every step of .ci/run and ``make test``, the characteriser's ngspice time for each cell and corner, each block flow step and each signoff check. doc/ci_budget.rst gives today's CI as runs times measured times, on eight cores (6 min 19 s) and pinned to two (16 min 13 s), from fresh-clone runs of commit ed31467 of 2026-12-23, with every bench's runs, every fault and the characterisation sessions. Open: its projection for the release, from those times and assumed transistor counts for the cells not drawn yet, is about 2 hours on two cores, an hour over, and names the mismatch chains of pcd_and2 and pcd_fa as the first cut (plan:ci:release_budget).
+     - The characteriser runs every point of an arc in one ngspice session, with 4 x 4 grids for clocked cells (char/char.tcl), and benches run only as signoff [[bench]] entries. CI's log prints the time of every step of .ci/run and ``make test``, the characteriser's ngspice time for each cell and corner, each block flow step and each signoff check. doc/ci_budget.rst gives today's CI as runs times measured times, on eight cores (6 min 38 s) and pinned to two (15 min 23 s), from fresh-clone runs of commits ab6ea0e and 45fb5b4 of 2026-12-23, with pcd_and2 drawn and in the block, with every bench's runs, every fault and the characterisation sessions. Open: its projection for the release, from those times and assumed transistor counts for the cells not drawn yet, is about 2 hours on two cores, an hour over, and names the mismatch chains of pcd_and2 and pcd_fa as the first cut (plan:ci:release_budget).
    * - R5
      - high
      - A planted layout fault changes no file that signoff reads, so LVS passes on the old GDS.
