@@ -96,13 +96,16 @@ def environment(name):
     return value
 
 
+def read_block(block):
+    try:
+        return netlist_check.read_text(block)
+    except netlist_check.InputError as error:
+        raise BenchError(str(error))
+
+
 def inner_nets(block, expected):
     """The nets between clocked cells in the block's netlist, each rail once."""
-    try:
-        with open(block, encoding="utf-8") as stream:
-            names = sorted(set(INNER.findall(stream.read())))
-    except OSError as error:
-        raise BenchError(f"cannot read {block}: {error.strerror}")
+    names = sorted(set(INNER.findall(read_block(block))))
     if len(names) != expected:
         raise BenchError(f"{block} names {len(names)} nets between cells, {expected} expected")
     return names
@@ -110,13 +113,8 @@ def inner_nets(block, expected):
 
 def block_ports(block):
     """Ports of vireo_flat in the extraction's order, which must be the bench's nodes."""
-    try:
-        with open(block, encoding="utf-8") as stream:
-            text = stream.read()
-    except OSError as error:
-        raise BenchError(f"cannot read {block}: {error.strerror}")
     # a long port list goes on in continuation lines
-    text = re.sub(r"\n\+", " ", text)
+    text = re.sub(r"\n\+\s*", " ", read_block(block))
     found = re.search(r"(?im)^\.subckt\s+vireo_flat\s+(.*)$", text)
     if found is None:
         raise BenchError(f"{block} holds no .subckt vireo_flat")

@@ -126,6 +126,8 @@ def read_cell(path, name="pcd_buf", ports=PORTS):
         raise StudyError(f"no netlist {path}")
     with open(path) as handle:
         text = handle.read()
+    # a long port list goes on in continuation lines
+    text = re.sub(r"\n\+\s*", " ", text)
     found = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends\b", text)
     if not found:
         raise StudyError(f"{path} holds no .subckt {name} ... .ends")

@@ -621,6 +621,13 @@ class NetlistFile(unittest.TestCase):
         self.assertTrue(found.startswith(".subckt pcd_buf A A_N CLK CLKB"))
         self.assertNotIn("pcd_and2", found)
 
+    def test_ports_on_continuation_lines(self):
+        split = CELL.replace(" B B_N CLK", "\n+ B B_N CLK", 1)
+        self.assertIn("\n+ B B_N", split)
+        self.assertTrue(self.read(split).startswith(".subckt pcd_and2 A A_N B B_N CLK"))
+        with self.assertRaisesRegex(chain_study.StudyError, "has ports"):
+            self.read(split.replace("\n+ B B_N", "\n+ B_N B", 1))
+
     def test_missing_file(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaisesRegex(chain_study.StudyError, "no netlist"):
