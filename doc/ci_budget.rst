@@ -82,7 +82,15 @@ energy_pcd_buf  2 corners, each one session of 5 frequencies  2     40.0 s      
 chain_pcd       2 corners × 4 frequencies, nominal            8     5.0 s        5.4 s        44 s
 chain_pcd4      2 corners × 4 frequencies × 30 samples        240   2.4 s        2.5 s        600 s
 block_chain     2 corners × 4 frequencies, nominal            8     27.2 s       26.2 s       210 s
+load_pcd_buf    2 corners × 4 frequencies, two transients     8     \-           9.0 s        72 s
+                each
 ==============  ============================================  ====  ===========  ===========  ========
+
+load_pcd_buf was sized before it landed from ``signoff sim signoff/vireo.toml
+load_pcd_buf --corner slow_1p08V_125C --at freq=...`` on one pinned core
+(8.8 s at 1 MHz, 9.0 s at 200 MHz, 2026-12-23). Each run is the
+four-cell chain at the Liberty's max_capacitance and again at 1.1 times it,
+eleven cycles each.
 
 On two cores the runs add up to 1,000 s, and two at a time take 500 s,
 which is the spec check's 509 s. On eight cores the other checks run beside

@@ -1,0 +1,1 @@
+* no models, the resistive pcd_buf needs none
