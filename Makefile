@@ -24,7 +24,7 @@ KIT_EXTRACTED := $(KIT_CELLS:%=$(BUILD)/extracted/%.spice)
 LIBERTY := $(CORNERS:%=$(BUILD)/lib/vireo_%.lib)
 KIT_LIBERTY := $(CORNERS:%=$(BUILD)/lib/kitref_%.lib)
 VERILOG := $(CHAR_CELLS:%=$(BUILD)/verilog/%.v)
-CHARACTERISER := char/char.tcl char/cells.tcl char/liberty.tcl char/measure.tcl char/sim.tcl
+CHARACTERISER := char/char.tcl char/cells.tcl char/liberty.tcl char/load.tcl char/measure.tcl char/sim.tcl
 
 .PHONY: all netlist gds lef char views unit template block signoff datasheets pending test clean
 

@@ -317,3 +317,9 @@ def read(path):
     except UnicodeDecodeError:
         raise LibertyError(f"{path} is not a text file")
     return parse(text, path)
+
+
+def check_picofarads(library, path):
+    unit = [text.strip().lower() for text in library.complex_values("capacitive_load_unit")]
+    if unit != ["1", "pf"]:
+        raise LibertyError(f"{path} gives capacitance in {' '.join(unit)}, 1 pF is expected")

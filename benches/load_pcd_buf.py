@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import subprocess
 import sys
 
 import chain_pcd
 import liberty
+import spice
 
 CELL = "pcd_buf"
 DECK_NAME = "load_pcd_buf.sp"
@@ -87,9 +87,7 @@ def liberty_loads(path, vdd):
     nominal = library.number("nom_voltage")
     if abs(nominal - vdd) > 1e-6 * vdd:
         raise LoadError(f"{path} is written for {nominal:g} V, the corner's vdd is {vdd:g} V")
-    unit = [text.strip().lower() for text in library.complex_values("capacitive_load_unit")]
-    if unit != ["1", "pf"]:
-        raise LoadError(f"{path} gives capacitance in {' '.join(unit)}, 1 pF is expected")
+    liberty.check_picofarads(library, path)
     cell = library.cell(CELL)
     loads = {}
     for output, pin in OUTPUTS.items():
@@ -141,17 +139,10 @@ def write_deck(folder, header, cells, vdd, freq, limit_wires, over_wires):
 
 
 def run(folder, deck):
-    log_path = os.path.join(folder, LOG_NAME)
-    with open(log_path, "w", encoding="utf-8") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    with open(log_path, encoding="utf-8", errors="replace") as log:
-        text = log.read()
-    if result.returncode != 0:
-        raise LoadError(f"ngspice exited with {result.returncode}, see {LOG_NAME}")
-    for line in text.splitlines():
-        if line.lower().startswith("error") or "simulation interrupted" in line.lower():
-            raise LoadError(f"ngspice: {line.strip()}")
+    try:
+        return spice.run(folder, deck, LOG_NAME)
+    except spice.SpiceError as error:
+        raise LoadError(str(error))
 
 
 def misses(levels, vdd):

@@ -3,6 +3,7 @@ source [file join $here measure.tcl]
 source [file join $here sim.tcl]
 source [file join $here liberty.tcl]
 source [file join $here cells.tcl]
+source [file join $here load.tcl]
 package require json
 
 # kit template of static cells: transitions in ns, loads in pF
@@ -498,6 +499,49 @@ proc collect {job place} {
     dict set results $name $measured
 }
 
+# max_capacitance of each output of a clocked cell: the load search's wire
+# plus this library's capacitance of the receiver's pin on that output, at
+# most the last load of the table
+proc limit_loads {plan plans config folder workers} {
+    global results
+    if {[dict get $plan description kind] ne "clocked"} {
+        return $plan
+    }
+    set cell [dict get $plan cell]
+    set receiver $::load::receiver
+    set receiving [lsearch -inline -index 0 [lmap other $plans {list [dict get $other cell] $other}] $receiver]
+    if {[llength $receiving] == 0} {
+        error "$cell needs $receiver characterised in the same run, to load its outputs"
+    }
+    set receiving [lindex $receiving 1]
+    set slow [load::slow_corner $config]
+    set outputs [dict keys [dict get $plan description outputs]]
+    set ones [load::stated_ones $config $cell $outputs [dict get $slow vdd]]
+    set top [expr {[lindex $::clocked_loads end] * 1e3}]
+    set started [clock milliseconds]
+    set wire [load::search $cell [dict get $plan description] $slow build/extracted/$cell.spice \
+        [dict get $receiving description] build/extracted/$receiver.spice $ones $top \
+        [file join $folder load] $workers]
+    set pins [liberty::data_capacitances $receiving $results]
+    foreach cycle [load::followers [dict get $plan description]] \
+            input [load::followers [dict get $receiving description]] {
+        set pin [lindex [dict get $pins [lindex $input 0]] 0]
+        dict set plan max_capacitance [lindex $cycle 1] \
+            [expr {min($wire * 1e-3 + $pin, [lindex $::clocked_loads end])}]
+    }
+    puts [format "load search of %s at %s: %.2f fF of wire in %.1f s" $cell [dict get $slow name] \
+        $wire [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return $plan
+}
+
+proc settings {config path plans workers} {
+    set settings [dict create config $path workers $workers]
+    if {[llength [lsearch -all -exact [lmap plan $plans {dict get $plan description kind}] clocked]] > 0} {
+        dict set settings load_corner [dict get [load::slow_corner $config] name]
+    }
+    return $settings
+}
+
 proc main {arguments} {
     global cells results corner static_transitions static_loads clock_frequencies clocked_loads
     set workers 1
@@ -581,12 +625,13 @@ proc main {arguments} {
     set folder [file join build char $library]
     set started [clock milliseconds]
     sim::run $jobs $folder $workers collect
+    set plans [lmap plan $plans {limit_loads $plan $plans $config $folder $workers}]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
     file mkdir [file dirname $output]
     set channel [open $output.tmp w]
     puts -nonewline $channel [liberty::library $library $corner $plans $results $waveform \
-        [dict create config $config_path workers $workers]]
+        [settings $config $config_path $plans $workers]]
     close $channel
     file rename -force $output.tmp $output
     dict for {cell time} $::sim::seconds {

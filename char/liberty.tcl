@@ -210,6 +210,24 @@ proc liberty::static_cell {plan results} {
     return [join $lines \n]
 }
 
+# data pins of a clocked cell: the charge while the pin follows the clock, at
+# the reference point; mean, rise and fall
+proc liberty::data_capacitances {plan results} {
+    set cell [dict get $plan cell]
+    set points [dict get $plan points]
+    set columns [llength [lsort -unique -real [lmap point $points {dict get $point load}]]]
+    set reference [expr {$::reference_transition * $columns + $::reference_load}]
+    set point [lindex [dict get $results $cell.clocked] $reference]
+    set capacitances [dict create]
+    foreach cycle [clocked_outputs [dict get $plan description]] {
+        set pin [lindex $cycle 0]
+        set rise [dict get $point charge $pin rise]
+        set fall [dict get $point charge $pin fall]
+        dict set capacitances $pin [list [expr {($rise + $fall) / 2}] $rise $fall]
+    }
+    return $capacitances
+}
+
 proc liberty::clocked_cell {plan results} {
     set cell [dict get $plan cell]
     set description [dict get $plan description]
@@ -224,14 +242,10 @@ proc liberty::clocked_cell {plan results} {
     set lines [list "  cell ($cell) \{" "    area : [value [dict get $plan area]];"]
     lappend lines [leakage $plan [dict get $results $cell.leakage]]
 
-    # data pins: charge while the pin follows the clock
     set reference [expr {$::reference_transition * $columns + $::reference_load}]
     set point [lindex $measured $reference]
-    foreach cycle $cycles {
-        set pin [lindex $cycle 0]
-        set rise [dict get $point charge $pin rise]
-        set fall [dict get $point charge $pin fall]
-        lappend lines [input_pin $pin [expr {($rise + $fall) / 2}] $rise $fall [lindex $index_1 end]]
+    dict for {pin capacitances} [data_capacitances $plan $results] {
+        lappend lines [input_pin $pin {*}$capacitances [lindex $index_1 end]]
     }
 
     # clock pins: charge taken back to no load from the two smallest loads,
@@ -279,7 +293,7 @@ proc liberty::clocked_cell {plan results} {
     foreach {output function} [dict get $description outputs] {
         lappend lines "    pin ($output) \{" "      direction : output;" \
             "      function : \"$function\";" \
-            "      max_capacitance : [value [lindex $index_2 end]];"
+            "      max_capacitance : [value [dict get $plan max_capacitance $output]];"
         set data [lindex [lsearch -inline -index 1 $cycles $output] 0]
         foreach pin [list $clock $data] {
             set tables [dict create \
@@ -351,6 +365,8 @@ proc liberty::library {name corner plans results waveform settings} {
             "   less leakage, and less the load's C*vdd^2 where the output rises."
     }
     if {$clocked} {
+        set receiver $::load::receiver
+        set megahertz [format %g [expr {$::load::frequency / 1e6}]]
         lappend header \
             "   clocked cells: the data pair moves with CLK (the true pin in one cycle, the" \
             "   complement in the next), CLKB is vdd - CLK, and the data-pin arcs are the same" \
@@ -359,7 +375,12 @@ proc liberty::library {name corner plans results waveform settings} {
             "   deliver over each of their edges (a negative figure is energy taken back)," \
             "   with the smallest load on every output, averaged over both data states. rise" \
             "   plus fall of CLK and CLKB is the net energy per cycle. VDD feeds only the wells." \
-            "   CLK's capacitance is taken back to no load from the two smallest loads."
+            "   CLK's capacitance is taken back to no load from the two smallest loads." \
+            "   max_capacitance of a clocked output is the largest wire to VSS, the same on every" \
+            "   output, with which each output drives a receiving $receiver and keeps its 1 within the" \
+            "   stated swing of its \[\[cell\]\] levels, at [dict get $settings load_corner] with a $megahertz MHz" \
+            "   sinusoidal clock and the inputs from a $receiver, plus this library's capacitance of" \
+            "   the receiver's pin."
     }
     lappend header " */"
     set lines [concat $header [list \

@@ -49,6 +49,8 @@ pin capacitance        charge from the input's source over each      the same, C
                        load
 leakage                power from VDD at each input state            power from VDD at the base state and at
                                                                      both evaluation states
+max_capacitance        the last load index                           the load search below, at most the last
+                                                                     load index
 =====================  ============================================  ============================================
 
 A transition index of a clocked cell is the 20 to 80 % time of a sinusoidal
@@ -69,6 +71,22 @@ source's energy is integrated over its edge alone, because the stimulus holds
 every clock level for one edge length between edges and a sinusoidal power
 clock has no such holds. Counted over the whole window, the holds added
 0.032 fJ per cycle at 204.83 ns (typ), 63 % of the figure.
+
+A clocked output's max_capacitance is the largest load that it drives with
+its 1 within the stated swing (the lowest 1 of the cell's levels in
+signoff/vireo.toml) at the slow corner and 200 MHz. The characteriser
+searches for it on the extracted cell in a chain that a flow would build.
+An ideal base-0 pair moving with a sinusoidal clk feeds a pcd_buf, which
+drives the cell. Each output of the cell carries the same wire to VSS and a
+receiving pcd_buf, which drives a further one. A run is eleven cycles (two
+settling, then the data 0 0 1 1 1 0 1 0 0) at 400 steps a cycle, and it
+passes when every output's lowest peak of its 1 meets the stated 1. The
+search walks a grid of 0.01 fF from no wire to the last load index. It runs
+the two ends, then eight probes a round inside the bracket, until the bracket
+is one step wide, so the result does not depend on the number of workers.
+The Liberty gives each output the passing wire plus its own capacitance of
+the receiver's pin on that output. Both corners' files take the wire of the
+slow corner, so the search runs at the slow corner in either run.
 
 The kit's template has seven loads. With them, signoff's arcs check found
 sg13g2_nand2_1's B to Y rising delay and slew at the slow corner 10.8 % and
@@ -93,7 +111,12 @@ capacitance of CLK, CLKB                            3.77, 7.37 fF       3.82, 7.
 clock energy per cycle, 200, 50, 5, 1 MHz           0.518, 0.236,       0.686, 0.333,
                                                     0.072, 0.051 fJ     0.084, −0.031 fJ
 leakage from VDD, base and evaluation               0.011, 0.303 pW     53.5, 503.9 pW
+max_capacitance of Y, Y_N                           11.08, 11.02 fF     11.01, 10.95 fF
 ==================================================  ==================  ====================
+
+Both max_capacitance figures are 8.75 fF of wire, the largest step that the
+search passed at slow_1p08V_125C, plus each corner's capacitance of A and
+A_N.
 
 The clock energy is taken with 1 fF on each output. At the slow corner and
 1 MHz the clocks take back slightly more than they deliver, because VDD's
@@ -106,12 +129,21 @@ signoff logic, vireo                       pass at both corners, with pcd_buf's 
                                            expression, vectors and stated swing
 signoff liberty, vireo                     pass: OpenSTA and Yosys read both files, pins, area,
                                            senses and arcs agree, specify delays in range
-signoff arcs, vireo                        pass: falling Y arcs, A, CLK and CLKB capacitance,
-                                           leakage; the rest is noted as not simulated
+signoff arcs, vireo                        pass: A, CLK and CLKB capacitance, leakage, falling
+                                           slews of Y and falling delays at 15 fF; open: the
+                                           falling delays of Y at 1 and 5 fF, 11.6 to 21.2 %
+                                           below the tables (see below); the rest is noted as
+                                           not simulated
 benches/arcs_pcd_buf (spec row             pass: 0 misses at both corners over the 16 timing
 pcd_buf_arcs)                              values of Y and Y_N (worst 0.10 %, 1.26 ps) and the
                                            A and A_N capacitances (ratios 0.999 to 1.000), at
                                            4.0967 ns and 5 fF
+benches/load_pcd_buf (rows                 pass: at max_capacitance the 1 of Y and Y_N is
+pcd_buf_load_drop1, _high0, _misses,       within 30.0 mV of vdd at slow and 200 MHz (4.6 mV at
+_over)                                     typ), the loaded pair's highest 0 is at most 0.40 V,
+                                           and the receiver keeps the data at every point with a
+                                           highest 0 of at most 0.43 V; at 1.1 times the limit
+                                           the 1 falls by 38.8 mV (slow, 200 MHz)
 signoff reference, kitref                  median error 2.55 % (typ) and 2.03 % (slow) of 2,240
                                            entries; sg13g2_inv_1 furthest at 6.08 % and 4.37 %
 signoff logic, liberty, arcs, kitref       pass
@@ -119,6 +151,17 @@ tests/test_inv_hand.py                     cell_fall and rise_transition of sg13
                                            0.0186 ns and 0.3 pF against a hand-written deck:
                                            −0.09 % and 0.0 %
 =========================================  =====================================================
+
+signoff's arcs check compares a clocked output only at loads up to its
+max_capacitance, so it now takes the falling arcs of Y at 1 and 5 fF. It
+drives each falling edge after a rising edge of about 0.12 ns, which a
+sinusoidal power clock never has, and a pcd_buf's falling delay depends on
+how fast its clock rose. In an ngspice probe of the extracted cell at the
+slow corner with 5 fF and a falling edge of 4.097 ns, Y fell in 1.327 ns
+after a rise at the same transition, as the tables are taken, and in
+1.189 ns after a 0.12 ns rise, against the table's 1.326 ns. The items stand
+in signoff/pending with a 'tool:' reason, and benches/arcs_pcd_buf, whose
+edges are those of a power clock, stands in for them at 4.0967 ns and 5 fF.
 
 Without a stated swing, signoff's logic check fails pcd_buf at both corners:
 the losing output reaches 0.228 V (typ) and 0.179 V (slow) in a 5.4 ns step,

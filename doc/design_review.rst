@@ -190,3 +190,18 @@ The pcd_and2 section of the plan was read after pcd_buf had been measured. Cases
      - Six pcd_buf after pcd_and2 behind input chains of one and two cells make nine cells from the ideal source.
      - Depth counts cells from the ideal source along the deeper input, and pcd_buf's rule holds unchanged.
      - benches/chain_and2.py places pcd_and2 at depth max(depth_a, depth_b) + 1 and each pcd_buf behind it one deeper, and the nominal chain ends at depth 8 with a load at depth 9, as pcd_buf's own chain (tests/test_chain_and2.py). The study holds the extracted cell to depth 7 or more, as pcd_buf_chain_depth does.
+
+A later case was measured on the characterised pcd_buf.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - L1
+     - max_capacitance was the last load index, 40 fF, at which a receiving pcd_buf lost the data.
+     - The characteriser measures it at the slow corner and 200 MHz with a receiving pcd_buf.
+     - load_pcd_buf, both corners, 1 to 200 MHz.

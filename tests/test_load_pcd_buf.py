@@ -81,7 +81,7 @@ class LibertyLoads(unittest.TestCase):
         for unit in ("(1,ff)", "(10,pf)"):
             with self.subTest(unit=unit):
                 path = self.write(case_text().replace("(1,pf)", unit))
-                with self.assertRaisesRegex(load_pcd_buf.LoadError, "1 pF is expected"):
+                with self.assertRaisesRegex(liberty.LibertyError, "1 pF is expected"):
                     load_pcd_buf.liberty_loads(path, 1.08)
 
     def test_nominal_voltage_just_inside_and_past(self):

@@ -17,7 +17,7 @@ Other tools are used where the machine has them: xschem 3.4.7, Magic 8.3 with th
 
 | cell | function | size | state |
 |---|---|---|---|
-| pcd_buf | Y = A·CLK, Y_N = A_N·CLK | 5.76 × 3.78 um, 12 sites | drawn and characterised; drc, lvs, pex, lef, abutment, original, routed, logic, liberty and arcs pass; its energy and chain benches run in signoff, with two rows pending (doc/energy.rst, doc/datasheets/pcd_buf.rst) |
+| pcd_buf | Y = A·CLK, Y_N = A_N·CLK | 5.76 × 3.78 um, 12 sites | drawn and characterised; drc, lvs, pex, lef, abutment, original, routed, logic and liberty pass, and arcs but for Y's falling delays at 1 and 5 fF (a pending 'tool:' row, doc/characterisation.rst); its energy, chain and load benches run in signoff, with two rows pending (doc/energy.rst, doc/datasheets/pcd_buf.rst) |
 | pcd_and2 | Y = A·B·CLK, Y_N = !(A·B)·CLK | 7.68 × 3.78 um, 16 sites | drawn; drc, lvs, pex, lef, abutment, original and routed pass; logic, liberty and arcs stay open until it is characterised (doc/chain_study.rst) |
 | pcd_fa, ifc_stl, sfa_1 | see the plan | | not drawn yet |
 
@@ -40,6 +40,7 @@ The p-logic stage (MPA, MPAN and the cross-coupled MNP, MNPN on CLKB) turns the 
 | chain depth, extracted | all 8 stages kept at tt and ss at 1, 5, 50 and 200 MHz, and at fs and sf but for 7 at fs 1.08 V 125 °C at 200 MHz | signoff bench chain_pcd of 2026-12-23; fs and sf by `benches/chain_study.py --cell`, doc/chain_study.rst |
 | mismatch, extracted | no sample of 30 lost within 3 stages, tt and ss at 1, 5, 50 and 200 MHz | signoff bench chain_pcd4 of 2026-12-23 |
 | routed block | 20 pcd_buf, 1 pcd_and2 and 4 sg13g2_buf_1 in a 141.12 × 142.38 um die, 0 detailed-route violations at the twelfth iteration, DRC and LVS of the block pass; clk 126.78 um and clkb 111.78 um of routing; the routed pcd_buf chains lose the data inside (highest 0 0.79 to 0.95 V) and at the block's outputs (pending) | `make test` of 2026-12-23, signoff bench block_chain, doc/block.rst |
+| max_capacitance of Y, Y_N | 11.08 and 11.02 fF (typ), 11.01 and 10.95 fF (slow): 8.75 fF of wire to VSS with a receiving pcd_buf at the slow corner and 200 MHz, plus the Liberty's A and A_N capacitance; at that load the 1 stays within 30.0 mV of vdd (slow, 200 MHz) and the receiver keeps the data at both corners and 1 to 200 MHz | lib/vireo_*.lib, `make char` of 2026-12-23; signoff bench load_pcd_buf of the same `make test`, doc/characterisation.rst |
 | CLK to Y delay at 50 MHz (4.0967 ns) and 5 fF | 0.639 ns rising, 0.406 ns falling (typ); 1.125 and 1.326 ns (slow) | lib/vireo_*.lib, `make char` of 2026-12-23, doc/characterisation.rst |
 | clock energy per cycle in the Liberty, smallest load | 0.52 fJ at 200 MHz to 0.05 fJ at 1 MHz (typ) | same |
 | clock energy per cycle in a chain | 1.30 fJ at 50 MHz, 0.59 fJ at 1 MHz to 1.88 fJ at 200 MHz (typ); 20.8 to 21.5 fJ with no recovery | signoff bench energy_pcd_buf of 2026-12-23, doc/energy.rst |
@@ -72,11 +73,11 @@ The cell template is spec/template.toml: 3.78 um rows on CoreSite (0.48 um), rai
 
 ## Characterisation
 
-`make char` runs the project's characteriser, char/char.tcl, for the cells that it describes (CHAR_CELLS in the Makefile, pcd_buf today), on the netlists of `signoff extract`, and writes build/lib/vireo_typ_1p20V_25C.lib and build/lib/vireo_slow_1p08V_125C.lib for the library, build/lib/kitref_*.lib for the kit's sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1 and sg13g2_xor2_1, and build/verilog/pcd_buf.v from the typical Liberty. Clocked cells are characterised with the data pair moving with CLK on a 4 × 4 grid whose transitions are those of a sinusoidal power clock at 200, 50, 5 and 1 MHz. signoff/kitref.toml holds the characteriser to the kit's own tables. The method and results are in doc/characterisation.rst.
+`make char` runs the project's characteriser, char/char.tcl, for the cells that it describes (CHAR_CELLS in the Makefile, pcd_buf today), on the netlists of `signoff extract`, and writes build/lib/vireo_typ_1p20V_25C.lib and build/lib/vireo_slow_1p08V_125C.lib for the library, build/lib/kitref_*.lib for the kit's sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1 and sg13g2_xor2_1, and build/verilog/pcd_buf.v from the typical Liberty. Clocked cells are characterised with the data pair moving with CLK on a 4 × 4 grid whose transitions are those of a sinusoidal power clock at 200, 50, 5 and 1 MHz. A clocked output's max_capacitance is searched for (char/load.tcl): the largest wire to VSS with which it drives a receiving pcd_buf and keeps its 1 within the stated swing at the slow corner and 200 MHz, plus the Liberty's capacitance of the receiver's pin. signoff/kitref.toml holds the characteriser to the kit's own tables. The method and results are in doc/characterisation.rst.
 
 ## Energy and levels
 
-Three signoff benches run pcd_buf's extracted netlist at both corners. energy_pcd_buf measures the energy that clk and clkb deliver per cycle at 1, 5, 10, 50 and 200 MHz, over one whole data period of eight cycles after two settling cycles, by .meas integ and again by numpy on the raw waveform (benches/energy.py), and compares the Liberty's internal_power of CLK and CLKB with a cell driven as the characteriser drives it. chain_pcd runs eight chained cells, each loaded by a further one, at 1, 5, 50 and 200 MHz and prints each stage's levels, its return to zero and the failing depth. chain_pcd4 runs three stages with 30 fixed-seed mismatch samples. Their rows are in signoff/vireo.toml and the method and results in doc/energy.rst. `make datasheets` writes build/datasheets/CELL.rst with char/datasheet.py from the last run of signoff/vireo.toml, and doc/datasheets/ holds the committed pages.
+Four signoff benches run pcd_buf's extracted netlist at both corners. energy_pcd_buf measures the energy that clk and clkb deliver per cycle at 1, 5, 10, 50 and 200 MHz, over one whole data period of eight cycles after two settling cycles, by .meas integ and again by numpy on the raw waveform (benches/energy.py), and compares the Liberty's internal_power of CLK and CLKB with a cell driven as the characteriser drives it. chain_pcd runs eight chained cells, each loaded by a further one, at 1, 5, 50 and 200 MHz and prints each stage's levels, its return to zero and the failing depth. chain_pcd4 runs three stages with 30 fixed-seed mismatch samples. load_pcd_buf (benches/load_pcd_buf.py) loads Y and Y_N to the Liberty's max_capacitance, a receiving pcd_buf and wire to VSS, at 1, 5, 50 and 200 MHz, holds the loaded pair to the stated swing and both cells to their function, and requires 1.1 times the limit to miss the stated 1 at the slow corner and 200 MHz. Their rows are in signoff/vireo.toml and the method and results in doc/energy.rst. `make datasheets` writes build/datasheets/CELL.rst with char/datasheet.py from the last run of signoff/vireo.toml, and doc/datasheets/ holds the committed pages.
 
 ## Routed block
 
