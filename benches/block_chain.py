@@ -2,7 +2,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 
 import numpy
@@ -11,7 +10,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 import chain_pcd  # noqa: E402
 import energy  # noqa: E402
+import liberty  # noqa: E402
 import netlist_check  # noqa: E402
+import spice  # noqa: E402
 
 DECK_NAME = "block_chain.sp"
 RAW_NAME = "block_chain.raw"
@@ -26,6 +27,17 @@ CLOCKED = ("pcd_buf", "pcd_and2")
 DATA_PINS = {"A", "A_N", "B", "B_N", "Y", "Y_N"}
 PORTS = {"clk", "clkb", "a0", "a0_n", "a1", "a1_n", "a2", "a2_n", "b2", "b2_n", "s0", "s1",
          "t0", "t1", "y0", "y0_n", "y1", "y1_n", "y2", "y2_n", "vdd", "vss"}
+
+# the pin of the receiving pcd_buf on each output rail
+RECEIVERS = {rail: pin for true, complement, _ in OUTPUTS.values()
+             for rail, pin in ((true, "A"), (complement, "A_N"))}
+OUTPUT_PINS = ("Y", "Y_N")
+INPUT_PINS = {"A", "A_N", "B", "B_N", "CLK", "CLKB"}
+
+# SPICE scale factors, of which Magic writes f and p
+SCALES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+VALUE = re.compile(r"((?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa]?)", re.IGNORECASE)
 
 # Magic names a net between two cells after one of its pins, as pcd_buf_9.Y
 INNER = re.compile(r"(?<![\w.])(?:pcd_buf_\d+\.(?:Y_N|Y|A_N|A)|pcd_and2_\d+\.(?:Y_N|Y|A_N|A|B_N|B))(?![\w.])")
@@ -125,6 +137,112 @@ def block_ports(block):
     return ports
 
 
+def capacitance(text, where):
+    found = VALUE.fullmatch(text)
+    if found is None:
+        raise BenchError(f"{where}: {text!r} is not a capacitance")
+    return float(found.group(1)) * SCALES[found.group(2).lower()]
+
+
+def subcircuit(path, name):
+    """Ports of one subcircuit and its capacitors as (node, node, farads), names in lower case."""
+    text = re.sub(r"\n\+\s*", " ", read_block(path))
+    count, ports, capacitors, inside = 0, [], [], False
+    for line in text.splitlines():
+        # Magic ends the substrate capacitors with $ **FLOATING
+        words = re.sub(r"\s\$.*", "", line).split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            count += 1
+            ports = [port.lower() for port in words[2:]]
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("c"):
+            if len(words) != 4:
+                raise BenchError(f"{path}: {words[0]} is not a capacitor between two nodes with a value")
+            value = capacitance(words[3], f"{path}: {words[0]}")
+            capacitors.append((words[1].lower(), words[2].lower(), value))
+    if count != 1:
+        raise BenchError(f"{path} holds {count} subcircuits {name}, one expected")
+    return ports, capacitors
+
+
+def net_capacitance(capacitors, net, where):
+    """Sum of every capacitor on the net in fF."""
+    values = [farads for first, second, farads in capacitors if net in (first, second) and first != second]
+    if not values:
+        raise BenchError(f"{where} holds no capacitor on {net}")
+    return sum(values) * 1e15
+
+
+def output_drivers(source):
+    """The pcd_buf output, Y or Y_N, that drives each output rail of the source."""
+    _, _, instances, _ = netlist_check.read_netlist(source)
+    drivers = {}
+    for rail in RECEIVERS:
+        found = [(name, master, pin) for name, (master, pins) in sorted(instances.items())
+                 for pin, net in pins.items() if net == rail and pin not in INPUT_PINS]
+        if len(found) != 1:
+            raise BenchError(f"{source}: {rail} is driven by {len(found)} pins, one expected")
+        name, master, pin = found[0]
+        if master != "pcd_buf" or pin not in OUTPUT_PINS:
+            raise BenchError(f"{source}: {rail} is driven by {pin} of {name} ({master}), "
+                             f"not by Y or Y_N of a pcd_buf")
+        drivers[rail] = pin
+    return drivers
+
+
+def pin_figures(path):
+    """pcd_buf's max_capacitance of Y and Y_N and capacitance of A and A_N, in fF."""
+    library = liberty.read(path)
+    liberty.check_picofarads(library, path)
+    cell = library.cell("pcd_buf")
+    limits = {pin: cell.pin(pin).number("max_capacitance") * 1e3 for pin in OUTPUT_PINS}
+    receivers = {pin: cell.pin(pin).number("capacitance") * 1e3 for pin in ("A", "A_N")}
+    for pin, value in {**limits, **receivers}.items():
+        if not value > 0:
+            raise BenchError(f"{path}: pcd_buf's {pin} gives {value:g} fF")
+    return limits, receivers
+
+
+def net_loads(block, cells, source, library, inner):
+    """Load and limit in fF of each output rail, and the greatest bound on the nets between cells."""
+    limits, receivers = pin_figures(library)
+    _, wiring = subcircuit(block, "vireo_flat")
+    ports, own_wiring = subcircuit(cells, "pcd_buf")
+    missing = [pin for pin in OUTPUT_PINS if pin.lower() not in ports]
+    if missing:
+        raise BenchError(f"pcd_buf in {cells} has no pin {' '.join(missing)}")
+    own = {pin: net_capacitance(own_wiring, pin.lower(), f"pcd_buf in {cells}") for pin in OUTPUT_PINS}
+
+    # the flat extraction holds the driving cell's own wiring, which its max_capacitance already covers
+    outputs = {}
+    for rail, pin in output_drivers(source).items():
+        load = net_capacitance(wiring, rail, block) - own[pin] + receivers[RECEIVERS[rail]]
+        outputs[rail] = (load, limits[pin])
+
+    # Magic's names do not tell the driver of an inner net from its receiver, so the
+    # whole net and pcd_buf's larger input pin are held against its smaller max_capacitance.
+    # pcd_and2 is not in the Liberty and is taken as a pcd_buf.
+    bounds = [net_capacitance(wiring, name.lower(), block) + max(receivers.values()) for name in inner]
+    bound = (max(bounds), min(limits.values())) if bounds else None
+    return outputs, bound
+
+
+def load_lines(outputs, inner=None):
+    lines = [f"load_{rail}_ff = {load:.6g}" for rail, (load, _) in outputs.items()]
+    shares = [load / limit * 100 for load, limit in outputs.values()]
+    if inner is not None:
+        lines.append(f"load_inner_ff = {inner[0]:.6g}")
+        shares.append(inner[0] / inner[1] * 100)
+    # nine digits, so that a load just past its limit does not print as 100
+    lines.append(f"load_pct = {max(shares):.9g}")
+    return lines
+
+
 def write_deck(folder, header, cells, block, vdd, freq, inner=()):
     for path in (header, cells, block):
         if not os.path.isfile(path):
@@ -140,17 +258,10 @@ def write_deck(folder, header, cells, block, vdd, freq, inner=()):
 
 
 def run(folder, deck):
-    with open(os.path.join(folder, LOG_NAME), "w", encoding="utf-8") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, LOG_NAME), encoding="utf-8", errors="replace") as log:
-        text = log.read()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}, see {LOG_NAME}")
-    for line in text.splitlines():
-        if line.lower().startswith("error") or "simulation interrupted" in line.lower():
-            raise BenchError(f"ngspice: {line.strip()}")
-    return text
+    try:
+        return spice.run(folder, deck, LOG_NAME)
+    except spice.SpiceError as error:
+        raise BenchError(str(error))
 
 
 def pcd_count(source):
@@ -219,7 +330,7 @@ def clock_energy(vectors, measures, vdd):
     return energy.group_energy(vectors, measures, names, vdd, time, period)
 
 
-def report(outputs, misses, vdd, net, recovered, agree, cells, inner=None):
+def report(outputs, misses, vdd, net, recovered, agree, cells, inner=None, loads=None):
     volts = chain_pcd.volts
     lines = []
     if inner is not None:
@@ -242,14 +353,16 @@ def report(outputs, misses, vdd, net, recovered, agree, cells, inner=None):
     lines.append(f"zero_recovery_fj = {recovered * 1e15:.5g}")
     lines.append(f"zero_recovery_per_cell_fj = {recovered * 1e15 / cells:.5g}")
     lines.append(f"agree_pct = {agree:.4g}")
+    if loads is not None:
+        lines.extend(load_lines(*loads))
     return "\n".join(lines)
 
 
-def evaluate(folder, log_text, cells, inner):
+def evaluate(folder, log_text, cells, inner, loads=None):
     vectors = chain_pcd.read_raw(os.path.join(folder, RAW_NAME))
     outputs, misses, vdd = levels(vectors)
     net, recovered, agree = clock_energy(vectors, energy.read_measures(log_text), vdd)
-    return report(outputs, misses, vdd, net, recovered, agree, cells, inner_levels(vectors, inner))
+    return report(outputs, misses, vdd, net, recovered, agree, cells, inner_levels(vectors, inner), loads)
 
 
 def main(argv):
@@ -260,12 +373,14 @@ def main(argv):
         folder = environment("SIGNOFF_DIR")
         cells = pcd_count(SOURCE)
         inner = inner_nets(options.netlist, joint_rails(SOURCE))
+        library = os.path.join("lib", f"vireo_{environment('SIGNOFF_CORNER')}.lib")
+        loads = net_loads(options.netlist, environment("SIGNOFF_NETLIST"), SOURCE, library, inner)
         deck = write_deck(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
                           options.netlist, float(environment("SIGNOFF_VDD")),
                           float(environment("SIGNOFF_FREQ")), inner)
-        text = evaluate(folder, run(folder, deck), cells, inner)
-    except (BenchError, chain_pcd.LevelError, energy.EnergyError, netlist_check.InputError,
-            ValueError) as error:
+        text = evaluate(folder, run(folder, deck), cells, inner, loads)
+    except (BenchError, chain_pcd.LevelError, energy.EnergyError, liberty.LibertyError,
+            netlist_check.InputError, ValueError) as error:
         print(f"block_chain: {error}", file=sys.stderr)
         return 2
     print(text)

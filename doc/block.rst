@@ -186,6 +186,27 @@ output-pair cycles at every point, and rails inside them reach a 0 of 0.79
 to 0.95 V. Rows block_chain_misses, block_chain_high0,
 block_chain_inner_high0 and block_chain_drop1 stand open in signoff/pending.
 
+The bench also holds the load of every base-0 net to the max_capacitance
+of the output that drives it (row block_chain_load). An output net's load is
+the sum of its capacitors in the extraction, less the driving pcd_buf's own
+wiring on Y or Y_N (0.32 and 0.33 fF), plus the Liberty capacitance of the
+receiving pcd_buf's pin. Magic's names do not tell an inner net's driver
+from its receiver, so each inner net is bounded by its whole capacitance
+plus pcd_buf's larger input pin, against pcd_buf's smaller max_capacitance.
+pcd_and2 has no Liberty yet, so its nets are held to pcd_buf's figures.
+Figures from the signoff run of ``make test`` that added the row
+(2026-12-23), in fF:
+
+=========  ======  ======  ======  ======  ======  ======  ===========  =======
+corner     y0      y0_n    y1      y1_n    y2      y2_n    inner bound  worst
+=========  ======  ======  ======  ======  ======  ======  ===========  =======
+typical    10.43   9.43    10.90   8.72    9.86    9.74    6.04         98.4 %
+slow       10.36   9.36    10.83   8.65    9.79    9.67    5.97         98.4 %
+=========  ======  ======  ======  ======  ======  ======  ===========  =======
+
+Every net is under its limit, and y1, driven by Y of the eighth cell of
+chain 1 through 3.53 fF of coupling to t1, comes within 1.7 % of it.
+
 The cause inside the chains is not traced. In this routing d0_6, from the
 sixth cell of chain 0 to the seventh, runs 2.88 µm of Metal2 horizontally at
 y = 57.96 µm, 0.22 µm from the CLK track of the cells in its row, and the

@@ -175,6 +175,13 @@ class Report(unittest.TestCase):
         self.assertEqual(figures["energy_per_cell_fj"], "0.125")
         self.assertEqual(figures["zero_recovery_per_cell_fj"], "1.875")
 
+    def test_loads_follow_the_other_figures(self):
+        outputs, misses, vdd = block_chain.levels(block_vectors())
+        loads = ({"y0": (5.5, 11.0), "y0_n": (2.0, 10.0)}, (4.0, 10.0))
+        lines = block_chain.report(outputs, misses, vdd, 2e-15, 30e-15, 0.5, 16, loads=loads).splitlines()
+        self.assertEqual(lines[-4:], ["load_y0_ff = 5.5", "load_y0_n_ff = 2", "load_inner_ff = 4",
+                                      "load_pct = 50"])
+
 
 class ClockEnergy(unittest.TestCase):
     def vectors(self):
@@ -202,6 +209,218 @@ class ClockEnergy(unittest.TestCase):
         line = "integ_clk = 4.8e-06 from= 2.0e+00 to= 1.0e+01"
         with self.assertRaises(energy.EnergyError):
             block_chain.clock_energy(self.vectors(), energy.read_measures(line), VDD)
+
+
+LIBERTY = """library (fixture) {
+  capacitive_load_unit (1,{unit});
+  cell (pcd_buf) {
+    pin (A) { direction : input; capacitance : 0.002; }
+    pin (A_N) { direction : input; capacitance : 0.0022; }
+    pin (Y) { direction : output; max_capacitance : {limit_y}; }
+    pin (Y_N) { direction : output; {limit_y_n} }
+  }
+}
+"""
+
+# own capacitance of Y 0.3 fF and of Y_N 0.25 fF
+CELLS = """* pcd_buf
+.subckt pcd_buf A A_N CLK CLKB Y Y_N VDD VSS
+X0 CLK A_N Y VDD sg13_lv_pmos w=0.15u l=0.13u
+Cw0 CLK Y 2e-16
+Cw1 Y VSS 1e-16
+Cw2 Y_N VSS 2.5e-16
+Cw3 A VSS 1e-15
+.ends pcd_buf
+"""
+
+RAILS = ("y0", "y0_n", "y1", "y1_n", "y2", "y2_n")
+
+
+class NetLoads(unittest.TestCase):
+    SOURCE = os.path.join(ROOT, "block", "vireo_block.v")
+
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.folder = folder.name
+
+    def write(self, name, text):
+        path = os.path.join(self.folder, name)
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        with open(path, "w") as stream:
+            stream.write(text)
+        return path
+
+    def liberty(self, unit="pf", limit_y="0.011", limit_y_n="max_capacitance : 0.0105;", name="fixture.lib"):
+        text = LIBERTY.replace("{unit}", unit).replace("{limit_y}", limit_y).replace("{limit_y_n}", limit_y_n)
+        return self.write(name, text)
+
+    def block(self, rails=None, inner=None, extra="", name="block.spice"):
+        """Each rail and inner net with one capacitor to VSS of the given value."""
+        values = {rail: "5f" for rail in RAILS}
+        values.update(rails or {})
+        values.update(inner or {})
+        lines = [f"C{number} {net} VSS {value}" for number, (net, value) in enumerate(values.items())
+                 if value is not None]
+        return self.write(name, f".subckt vireo_flat {' '.join(PORT_ORDER)}\n"
+                          + "\n".join(lines) + "\n" + extra + ".ends\n")
+
+    def loads(self, block=None, cells=CELLS, source=None, library=None, inner=()):
+        return block_chain.net_loads(block or self.block(), self.write("cells.spice", cells),
+                                     source or self.SOURCE, library or self.liberty(), inner)
+
+    def figures(self, **options):
+        return dict(line.split(" = ") for line in block_chain.load_lines(*self.loads(**options)))
+
+    def test_magic_value_forms(self):
+        for text, farads in (("0.00515f", 5.15e-18), ("1.2e-15", 1.2e-15), ("0", 0.0), ("0.1p", 1e-13),
+                             ("2E-16", 2e-16), (".5f", 5e-16)):
+            with self.subTest(text=text):
+                self.assertAlmostEqual(block_chain.capacitance(text, "C0") * 1e15, farads * 1e15, places=12)
+
+    def test_garbled_values(self):
+        for text in ("1.2x", "f", "-1f", "1.2.3f", "nan", "1e", "0.1pp"):
+            with self.subTest(text=text), self.assertRaises(block_chain.BenchError):
+                block_chain.capacitance(text, "C0")
+
+    def test_own_capacitance_taken_off(self):
+        # y0: 0.00515 + 1.2 + 0 + 1 + 0.5 fF, less 0.3 of Y, plus 2.0 of A
+        # y0_n: 0 + 3 fF, less 0.25 of Y_N, plus 2.2 of A_N
+        extra = ("C10 pcd_buf_11.Y y0 0.00515f\nC11 y0 clk 1.2e-15\nC12 y0_n y0 0\n"
+                 "C13 y0 a_5216_8746# 0.001p\nC14 y0\n+ VSS 0.5f\nC15 y0_n VSS 3f $ **FLOATING\n")
+        outputs, _ = self.loads(block=self.block(rails={"y0": None, "y0_n": None}, extra=extra))
+        self.assertAlmostEqual(outputs["y0"][0], 4.40515, places=9)
+        self.assertAlmostEqual(outputs["y0_n"][0], 4.95, places=9)
+        self.assertAlmostEqual(outputs["y0"][1], 11.0, places=9)
+        self.assertAlmostEqual(outputs["y0_n"][1], 10.5, places=9)
+        self.assertAlmostEqual(outputs["y1"][0], 6.7, places=9)
+
+    def test_greatest_output_in_both_orders(self):
+        # 9 fF on y0 or y1: 9 - 0.3 + 2.0 = 10.7 fF of 11
+        for first, second in (("9f", "8f"), ("8f", "9f")):
+            with self.subTest(y0=first, y1=second):
+                figures = self.figures(block=self.block(rails={"y0": first, "y1": second}))
+                self.assertEqual(float(figures["load_pct"]), float(f"{10.7 / 11 * 100:.9g}"))
+                self.assertNotIn("load_inner_ff", figures)
+
+    def test_greatest_inner_bound_in_both_orders(self):
+        # 3 fF and pcd_buf's larger input pin of 2.2 fF
+        for first, second in (("1f", "3f"), ("3f", "1f")):
+            with self.subTest(first=first, second=second):
+                inner = {"pcd_buf_3.Y": first, "pcd_and2_0.B_N": second}
+                figures = self.figures(block=self.block(inner=inner), inner=list(inner))
+                self.assertEqual(figures["load_inner_ff"], "5.2")
+
+    def test_inner_bound_or_output_wins(self):
+        inner = {"pcd_buf_3.Y": "8f"}
+        figures = self.figures(block=self.block(inner=inner), inner=list(inner))
+        self.assertEqual(figures["load_pct"], f"{10.2 / 10.5 * 100:.9g}")
+        inner = {"pcd_buf_3.Y": "1f"}
+        figures = self.figures(block=self.block(rails={"y1": "9f"}, inner=inner), inner=list(inner))
+        self.assertEqual(figures["load_pct"], f"{10.7 / 11 * 100:.9g}")
+
+    def test_load_just_below_and_past_its_limit(self):
+        # y2 against 11 fF, within and past it by one part in a million
+        for factor, under in ((1 - 1e-6, True), (1 + 1e-6, False)):
+            with self.subTest(factor=factor):
+                wire = 11 * factor + 0.3 - 2.0
+                figures = self.figures(block=self.block(rails={"y2": f"{wire:.12g}f"}))
+                percent = float(figures["load_pct"])
+                self.assertEqual(percent < 100, under)
+                self.assertAlmostEqual(percent, 100, delta=1e-3)
+
+    def test_missing_liberty(self):
+        with self.assertRaises(block_chain.liberty.LibertyError):
+            self.loads(library=os.path.join(self.folder, "none.lib"))
+
+    def test_missing_max_capacitance(self):
+        with self.assertRaises(block_chain.liberty.LibertyError):
+            self.loads(library=self.liberty(limit_y_n=""))
+
+    def test_garbled_liberty_figures(self):
+        for options in ({"unit": "ff"}, {"limit_y": "0"}, {"limit_y": "0.011f"}):
+            with self.subTest(**options), self.assertRaises((block_chain.BenchError,
+                                                             block_chain.liberty.LibertyError)):
+                self.loads(library=self.liberty(**options))
+
+    def test_garbled_capacitor(self):
+        cases = {"value": self.block(rails={"y1": "1.2x"}, name="value.spice"),
+                 "fields": self.block(rails={"y1": "1f m=2"}, name="fields.spice"),
+                 "no subcircuit": self.write("other.spice", "C0 y0 VSS 1f\n")}
+        for case, block in cases.items():
+            with self.subTest(case=case), self.assertRaises(block_chain.BenchError):
+                self.loads(block=block)
+
+    def test_output_without_capacitor(self):
+        for rail in ("y0", "y2_n"):
+            with self.subTest(rail=rail), self.assertRaises(block_chain.BenchError):
+                self.loads(block=self.block(rails={rail: None}))
+
+    def test_inner_net_without_capacitor(self):
+        with self.assertRaises(block_chain.BenchError):
+            self.loads(inner=["pcd_buf_3.Y"])
+
+    def test_pcd_buf_missing_or_garbled(self):
+        cases = {"missing": CELLS.replace("pcd_buf", "pcd_buf_x"),
+                 "twice": CELLS + CELLS,
+                 "no Y_N": CELLS.replace(" Y_N VDD", " VDD"),
+                 "no capacitor on Y": CELLS.replace("Cw0 CLK Y", "Cw0 CLK p").replace("Cw1 Y", "Cw1 p"),
+                 "garbled value": CELLS.replace("2.5e-16", "2.5e-16q")}
+        for case, cells in cases.items():
+            with self.subTest(case=case), self.assertRaises(block_chain.BenchError):
+                self.loads(cells=cells)
+
+    def source(self, y2_driver):
+        return self.write("source.v", (
+            "module top (a, a_n, y0, y0_n, y1, y1_n, y2, y2_n, clk, clkb);\n"
+            " input a, a_n, clk, clkb;\n output y0, y0_n, y1, y1_n, y2, y2_n;\n"
+            " pcd_buf one (.A(a), .A_N(a_n), .CLK(clk), .CLKB(clkb), .Y(y0), .Y_N(y0_n));\n"
+            " pcd_buf two (.A(a), .A_N(a_n), .CLK(clk), .CLKB(clkb), .Y(y1), .Y_N(y1_n));\n"
+            f" {y2_driver}\nendmodule\n"))
+
+    def test_drivers_of_the_block(self):
+        self.assertEqual(block_chain.output_drivers(self.SOURCE),
+                         {"y0": "Y", "y0_n": "Y_N", "y1": "Y", "y1_n": "Y_N", "y2": "Y", "y2_n": "Y_N"})
+
+    def test_crossed_driver(self):
+        path = self.source("pcd_buf three (.A(a), .A_N(a_n), .CLK(clk), .CLKB(clkb), .Y(y2_n), .Y_N(y2));")
+        self.assertEqual(block_chain.output_drivers(path)["y2"], "Y_N")
+
+    def test_driver_not_pcd_buf(self):
+        cases = {"pcd_and2": "pcd_and2 three (.A(a), .A_N(a_n), .B(a), .B_N(a_n), .CLK(clk), .CLKB(clkb), "
+                             ".Y(y2), .Y_N(y2_n));",
+                 "sg13g2_buf_1": "sg13g2_buf_1 three (.A(a), .X(y2));\n sg13g2_buf_1 four (.A(a), .X(y2_n));",
+                 "none": "pcd_buf three (.A(y2), .A_N(y2_n), .CLK(clk), .CLKB(clkb), .Y(z), .Y_N(z_n));",
+                 "two": "pcd_buf three (.A(a), .A_N(a_n), .CLK(clk), .CLKB(clkb), .Y(y2), .Y_N(y2_n));\n"
+                        " pcd_buf four (.A(a), .A_N(a_n), .CLK(clk), .CLKB(clkb), .Y(y2), .Y_N(y2_n));"}
+        for case, driver in cases.items():
+            with self.subTest(case=case), self.assertRaises(block_chain.BenchError):
+                self.loads(source=self.source(driver))
+
+    def test_missing_source(self):
+        with self.assertRaises(block_chain.netlist_check.InputError):
+            self.loads(source=os.path.join(self.folder, "none.v"))
+
+    def test_bench_fails_on_missing_input(self):
+        # the real source, so the block needs all 36 rails between cells
+        shutil.copy(self.SOURCE, self.write("block/vireo_block.v", ""))
+        self.liberty(name="lib/vireo_fixture.lib")
+        inner = {f"pcd_buf_{number}.Y": "1f" for number in range(36)}
+        block = self.block(inner=inner)
+        cases = {"no Liberty": ("none", CELLS, "cannot read Liberty file"),
+                 "no pcd_buf": ("fixture", "* empty\n", "0 subcircuits pcd_buf"),
+                 "no capacitor": ("fixture", CELLS.replace("Cw2 Y_N", "Cw2 p"), "no capacitor on y_n")}
+        for case, (corner, cells, message) in cases.items():
+            environment = dict(os.environ, SIGNOFF_DIR=self.folder, SIGNOFF_CORNER=corner,
+                               SIGNOFF_VDD="1.08", SIGNOFF_FREQ="2e8",
+                               SIGNOFF_HEADER=self.write("header.spice", ""),
+                               SIGNOFF_NETLIST=self.write("cells.spice", cells))
+            with self.subTest(case=case):
+                result = subprocess.run([sys.executable, BENCH, block], capture_output=True, text=True,
+                                        env=environment, cwd=self.folder)
+                self.assertEqual(result.returncode, 2)
+                self.assertIn(message, result.stderr)
+                self.assertFalse(os.path.exists(os.path.join(self.folder, block_chain.DECK_NAME)))
 
 
 class Command(unittest.TestCase):

@@ -81,7 +81,7 @@ Four signoff benches run pcd_buf's extracted netlist at both corners. energy_pcd
 
 ## Routed block
 
-block/ places and routes the library's block through OpenROAD-flow-scripts with the ihp-sg13g2 platform: two chains of eight pcd_buf (Y and Y_N into the next A and A_N) and a pcd_and2 behind chains of one and two pcd_buf and ahead of a further one, on clk and clkb from Metal2 block pins, with two static chains of two sg13g2_buf_1 in the same rows. `make block` runs the flow once from a clean folder under build/block/, prints each step's time and the detailed-route violations per iteration, and leaves 6_final.odb and 6_final.gds in build/block/cell/, which signoff's routed check reads. It then runs block/netlist_check.py, which requires the final netlist to hold exactly the instances of block/vireo_block.v besides fill cells and clk and clkb to reach only CLK and CLKB pins, and block/wire_report.py, which prints the die, the cells and the routed length of every layer, for all nets and for clk and clkb, and fails when they disagree with the detailed router's own report. The flow never buffers the power clocks (DONT_BUFFER_PORTS = 1, set_dont_touch on clk, clkb and the base-0 nets, no SDC clock), and the fault clkb_buffer plants a kit buffer on clkb that the netlist check must catch. The base-0 nets keep 0.6 um from other wires (block/spacing.tcl). `make block` also extracts the routed block with Magic (block/extract.tcl), and the signoff bench block_chain simulates that netlist: pcd_and2's path keeps the data to its pins, but the two pcd_buf chains lose it inside and at their outputs at every corner and frequency, and four rows stand open. The floorplan, settings and figures are in doc/block.rst. `make block GRID=platform` runs the same block on the platform's track grid, and `signoff run signoff/vireo.toml --only routed -D grid=platform` judges it.
+block/ places and routes the library's block through OpenROAD-flow-scripts with the ihp-sg13g2 platform: two chains of eight pcd_buf (Y and Y_N into the next A and A_N) and a pcd_and2 behind chains of one and two pcd_buf and ahead of a further one, on clk and clkb from Metal2 block pins, with two static chains of two sg13g2_buf_1 in the same rows. `make block` runs the flow once from a clean folder under build/block/, prints each step's time and the detailed-route violations per iteration, and leaves 6_final.odb and 6_final.gds in build/block/cell/, which signoff's routed check reads. It then runs block/netlist_check.py, which requires the final netlist to hold exactly the instances of block/vireo_block.v besides fill cells and clk and clkb to reach only CLK and CLKB pins, and block/wire_report.py, which prints the die, the cells and the routed length of every layer, for all nets and for clk and clkb, and fails when they disagree with the detailed router's own report. The flow never buffers the power clocks (DONT_BUFFER_PORTS = 1, set_dont_touch on clk, clkb and the base-0 nets, no SDC clock), and the fault clkb_buffer plants a kit buffer on clkb that the netlist check must catch. The base-0 nets keep 0.6 um from other wires (block/spacing.tcl). `make block` also extracts the routed block with Magic (block/extract.tcl), and the signoff bench block_chain simulates that netlist: pcd_and2's path keeps the data to its pins, but the two pcd_buf chains lose it inside and at their outputs at every corner and frequency, and four rows stand open. The bench also holds the load of every base-0 net to the driving output's max_capacitance (row block_chain_load). The floorplan, settings and figures are in doc/block.rst. `make block GRID=platform` runs the same block on the platform's track grid, and `signoff run signoff/vireo.toml --only routed -D grid=platform` judges it.
 
 ## Repository
 
