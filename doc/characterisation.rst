@@ -97,9 +97,11 @@ Results
 -------
 
 From ``make char`` and ``signoff run`` of 2026-12-23 (the committed lib/
-files, and the CI runs of doc/ci_budget.rst). Both corners of both
-configurations were characterised with one, two and eight workers, and every
-run gave identical files.
+files, and the CI runs of doc/ci_budget.rst). Before the max_capacitance
+search, both corners of both configurations were characterised with one, two
+and eight workers, and every run gave identical files. With the search, the
+files built with two, six and eight workers were identical (signoff's
+rebuilt check in the CI runs of commit 0bfece8), and one worker was not run.
 
 ==================================================  ==================  ====================
 pcd_buf                                             typ_1p20V_25C       slow_1p08V_125C

@@ -35,6 +35,14 @@ signoff     ``signoff run`` of signoff/vireo.toml, then of     see below        
 datasheets  char/datasheet.py on the library's run             1                          0 s      0 s
 ==========  =================================================  =========================  =======  =======
 
+At commit 0bfece8, which added the max_capacitance search and the
+load_pcd_buf bench, ``.ci/run`` ran on two fresh clones side by side on the
+eight-core machine, one pinned to six cores (``taskset -c 2-7``) and one to
+two. ``make test`` took 13 min 31 s on six and 27 min 1 s on two, with unit
+74 and 74 s, char 184 and 329 s, block 167 and 282 s and signoff 382 and
+931 s. Run beside the other clone, block_chain took 56.8 s a run on two
+cores against 26.2 s in the table below.
+
 pcd_and2 is drawn and in the drawn checks, but not characterised, so the
 char step still characterises pcd_buf alone (``-cells``) and no bench of
 pcd_and2 runs in CI yet. Its sizing study (benches/and2_study.py,
@@ -82,11 +90,12 @@ energy_pcd_buf  2 corners, each one session of 5 frequencies  2     40.0 s      
 chain_pcd       2 corners × 4 frequencies, nominal            8     5.0 s        5.4 s        44 s
 chain_pcd4      2 corners × 4 frequencies × 30 samples        240   2.4 s        2.5 s        600 s
 block_chain     2 corners × 4 frequencies, nominal            8     27.2 s       26.2 s       210 s
-load_pcd_buf    2 corners × 4 frequencies, two transients     8     \-           9.0 s        72 s
+load_pcd_buf    2 corners × 4 frequencies, two transients     8     \-           7.5 s        60 s
                 each
 ==============  ============================================  ====  ===========  ===========  ========
 
-load_pcd_buf was sized before it landed from ``signoff sim signoff/vireo.toml
+load_pcd_buf's time is that of the two-core run of commit 0bfece8. It was
+sized before it landed from ``signoff sim signoff/vireo.toml
 load_pcd_buf --corner slow_1p08V_125C --at freq=...`` on one pinned core
 (8.8 s at 1 MHz, 9.0 s at 200 MHz, 2026-12-23). Each run is the
 four-cell chain at the Liberty's max_capacitance and again at 1.1 times it,
@@ -123,6 +132,13 @@ vireo, slow_1p08V_125C          1 arc (pcd_buf), 1 leakage          16, 3     3.
 kitref, typ_1p20V_25C           8 arcs (4 kit cells), 4 leakage     448, 12   131 s    106 s
 kitref, slow_1p08V_125C         8 arcs (4 kit cells), 4 leakage     448, 12   111 s    117 s
 ==============================  ==================================  ========  =======  =======
+
+Each vireo run also searches for pcd_buf's max_capacitance at the slow
+corner, in 34 transients of four pcd_buf over eleven cycles at 200 MHz. Its
+rounds run one after another, so the search took 28.6 to 33.7 s of wall time
+on six and eight cores and 62.4 to 67.6 s on two (make char of 2026-12-23
+and the CI runs of commit 0bfece8). The typical run repeats the slow
+corner's search, because each Liberty takes that corner's wire.
 
 The kit cells' time is led by sg13g2_xor2_1, whose four arc sessions take
 72 to 82 s at each corner on two cores. On eight cores those four sessions set the

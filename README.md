@@ -9,7 +9,7 @@ vireo-carry is a cell library for IHP SG13G2 at 1.2 V. It holds power-clocked DC
 | `make` | builds the library from source into build/: xschem netlists, Magic layouts (GDS) and LEF |
 | `make test` | runs the unit tests, rebuilds every view, characterises the library and the kit's reference cells, runs the template check, places and routes the block, runs `signoff run signoff/vireo.toml` and then `signoff run signoff/kitref.toml`, writes the datasheets from the first run, and prints signoff/pending |
 
-`make test` needs `signoff`, the sign-off command on this machine's PATH, which judges the drawn, model and specification checks. Only SIGNOFF PASS on the last line of its run is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and `make test` fails on SIGNOFF FAIL or SIGNOFF ERROR. CI runs `.ci/run`, which installs what is missing, sets PDK=ihp-sg13g2 and calls `make test`. On fresh clones of 2026-12-23 (commits ab6ea0e and 45fb5b4), `make test` took 6 min 38 s on eight cores and 15 min 23 s pinned to two, and the release is projected at about two hours on two cores, over the 60-minute budget (doc/ci_budget.rst).
+`make test` needs `signoff`, the sign-off command on this machine's PATH, which judges the drawn, model and specification checks. Only SIGNOFF PASS on the last line of its run is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and `make test` fails on SIGNOFF FAIL or SIGNOFF ERROR. CI runs `.ci/run`, which installs what is missing, sets PDK=ihp-sg13g2 and calls `make test`. On fresh clones of commit 0bfece8 of 2026-12-23, run side by side, `make test` took 13 min 31 s pinned to six cores and 27 min 1 s pinned to two, and the release is projected at about two hours on two cores, over the 60-minute budget (doc/ci_budget.rst).
 
 Other tools are used where the machine has them: xschem 3.4.7, Magic 8.3 with the kit's tech file, KLayout with the kit's DRC deck, netgen, ngspice 45 with the kit's models, and OpenROAD with OpenROAD-flow-scripts and its ihp-sg13g2 platform in $FLOW_HOME (default /opt/orfs/flow). klayout-pex is not installed, so extraction is Magic's, through `signoff extract`. The kit's ngspice set-up needs PDK=ihp-sg13g2 (the machine's default is sky130A).
 
