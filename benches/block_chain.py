@@ -197,15 +197,10 @@ def output_drivers(source):
 
 def pin_figures(path):
     """pcd_buf's max_capacitance of Y and Y_N and capacitance of A and A_N, in fF."""
-    library = liberty.read(path)
-    liberty.check_picofarads(library, path)
-    cell = library.cell("pcd_buf")
-    limits = {pin: cell.pin(pin).number("max_capacitance") * 1e3 for pin in OUTPUT_PINS}
-    receivers = {pin: cell.pin(pin).number("capacitance") * 1e3 for pin in ("A", "A_N")}
-    for pin, value in {**limits, **receivers}.items():
-        if not value > 0:
-            raise BenchError(f"{path}: pcd_buf's {pin} gives {value:g} fF")
-    return limits, receivers
+    pins = {"Y": "A", "Y_N": "A_N"}
+    loads = liberty.load_limits(liberty.read(path), path, "pcd_buf", pins)
+    return ({output: limit for output, (limit, _) in loads.items()},
+            {pins[output]: receiver for output, (_, receiver) in loads.items()})
 
 
 def net_loads(block, cells, source, library, inner):

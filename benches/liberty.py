@@ -323,3 +323,21 @@ def check_picofarads(library, path):
     unit = [text.strip().lower() for text in library.complex_values("capacitive_load_unit")]
     if unit != ["1", "pf"]:
         raise LibertyError(f"{path} gives capacitance in {' '.join(unit)}, 1 pF is expected")
+
+
+def load_limits(library, path, cell, receivers):
+    """max_capacitance of each output and the capacitance of the input pin that receives it, in fF.
+
+    receivers maps each output of cell to the pin of a receiving copy of the cell.
+    """
+    check_picofarads(library, path)
+    found = library.cell(cell)
+    limits = {}
+    for output, pin in receivers.items():
+        limit = found.pin(output).number("max_capacitance") * 1e3
+        receiver = found.pin(pin).number("capacitance") * 1e3
+        if not (limit > 0 and receiver > 0):
+            raise LibertyError(f"{path}: {cell}'s {output} has max_capacitance {limit:g} fF "
+                               f"and {pin} capacitance {receiver:g} fF")
+        limits[output] = (limit, receiver)
+    return limits

@@ -87,17 +87,7 @@ def liberty_loads(path, vdd):
     nominal = library.number("nom_voltage")
     if abs(nominal - vdd) > 1e-6 * vdd:
         raise LoadError(f"{path} is written for {nominal:g} V, the corner's vdd is {vdd:g} V")
-    liberty.check_picofarads(library, path)
-    cell = library.cell(CELL)
-    loads = {}
-    for output, pin in OUTPUTS.items():
-        limit = cell.pin(output).number("max_capacitance") * 1e3
-        receiver = cell.pin(pin).number("capacitance") * 1e3
-        if limit <= 0 or receiver <= 0:
-            raise LoadError(f"{path}: {output} has max_capacitance {limit:g} fF "
-                            f"and {pin} capacitance {receiver:g} fF")
-        loads[output] = (limit, receiver)
-    return loads
+    return liberty.load_limits(library, path, CELL, OUTPUTS)
 
 
 def wires(loads, factor=1.0):

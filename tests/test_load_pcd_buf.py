@@ -74,7 +74,7 @@ class LibertyLoads(unittest.TestCase):
 
     def test_zero_max_capacitance(self):
         path = self.write(case_text().replace("max_capacitance : 0.011;", "max_capacitance : 0;"))
-        with self.assertRaises(load_pcd_buf.LoadError):
+        with self.assertRaises(liberty.LibertyError):
             load_pcd_buf.liberty_loads(path, 1.08)
 
     def test_other_capacitance_unit(self):
