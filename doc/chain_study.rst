@@ -367,11 +367,27 @@ out: leakage of the output pMOS at 125 °C and 1 MHz, which the narrowest MPY
 removes, and input coupling that differs between the true and complement
 base-1 nodes, which the skew corner fs at 1 MHz exposes.
 
+Outside the corners and clocks of this study
+--------------------------------------------
+
+In two cases outside them the floating 0 rail rises above vdd/2 and the
+data is lost, in probes of 2026-12-23 of the extracted chain through this
+study's deck (not kept). On
+ff silicon at 1.2 V and 125 °C with a 1 MHz clock the 0 of the first cell
+reaches 0.644 V, above vdd/2, and every later 0 is higher. The 5 and
+200 MHz clocks at ff keep all eight stages, with the 0 at stage 8 at 0.585
+and 0.591 V, above the stated 0.48 V. With a 100 kHz clock the chain loses
+the data at its first cell at tt 1.08 V 125 °C (0.598 V) and at its eighth
+at ss_1p08V_125C (0.543 V), and keeps it at tt_1p20V_25C (0.529 V at
+stage 8). The cells are therefore stated at tt and ss, and at fs and sf at
+1.2 V 25 °C and 1.08 V 125 °C, with power clocks from 1 to 200 MHz.
+
 Not run
 -------
 
 * the skew corners and the reference form under the sign-off tool and in CI
-* the extracted chain with wire resistance, and the ff corner
+* the extracted chain with wire resistance, and ff at 50 MHz, at 25 °C and
+  at 1.08 V
 * data patterns other than the one above, and other input drivers than ideal
   sources for the first stage
 * mismatch at the skew corners, and more than 30 seeds
@@ -421,8 +437,10 @@ search    1 and 2, 2 and 1        3            1                 4
 ========  ======================  ===========  ================  =======
 
 The nominal chain gives each series device in turn the more degraded 0, and
-the mismatch chain gives both complement inputs the same raised 0 at once,
-which is the weakest case of A = B = 1 (design review V8). The (A, B) vectors
+the mismatch chain gives both complement inputs the same raised 0 at once
+(design review V8). That is not the weakest set-up under mismatch: with A
+through two pcd_buf and B through one, a sample mis-decides the vector whose
+deeper input is 0, A = 0 and B = 1 (probes below). The (A, B) vectors
 of the 17 measured cycles, after two settling cycles at 00, are a de Bruijn
 sequence, so every vector follows every vector once: 00 00 01 00 10 00 11 01
 01 10 01 11 10 10 11 11 00.
@@ -635,6 +653,31 @@ reach 0.407 V (1 MHz) and vdd − 0.009 V (200 MHz), inside the library's
 stated swing of 0.48 V and vdd − 0.03 V, which signoff/vireo.toml gives
 pcd_and2 as provisional levels.
 
+These 48 runs are the whole of the claim. Outside them the extracted cell
+decides A = 0, B = 1 wrongly, in all four cycles of that vector,
+while its outputs keep their levels and the chain keeps the data, in probes
+of 2026-12-23 through this study's decks, one pcd_buf behind the gate and a
+load (not kept):
+
+==================  =======  ======================  ============
+corner              clk      pcd_buf before A and B  least margin
+==================  =======  ======================  ============
+tt_1p20V_25C        200 MHz  4 and 1                 −0.585 V
+ss_1p08V_125C       200 MHz  4 and 1                 −0.129 V
+fs, 1.08 V, 25 °C   50 MHz   2 and 1                 −0.533 V
+fs, 1.08 V, 0 °C    5 MHz    2 and 1                 −0.606 V
+fs, 1.08 V, 0 °C    50 MHz   2 and 1                 −0.624 V
+==================  =======  ======================  ============
+
+With A through one and B through four at 200 MHz, tt and ss, and with A
+through two and B through one at fs 1.08 V 25 °C and 0 °C at the other
+clocks of the sweep, it decided right (least margin 0.552 V). The misses
+stand as plan:study:pcd_and2_decisions in signoff/pending. On ff silicon at
+1.2 V and 125 °C with a 1 MHz clock and both inputs through one pcd_buf,
+the pcd_buf before the gate already carries a 0 above vdd/2 and the gate's
+own 0 reaches 0.776 V, so the data is lost; with a 5 MHz clock it is kept
+(the gate's 0 at 0.51 V).
+
 The chain behind the gate keeps the data to depth 7 or more at 43 of the 48
 conditions. It loses it at depth 6, one cell short of the limit, at 200 MHz
 at 1.08 V and 125 °C: ss (a1b2), fs and sf (both orders). There the 0 of
@@ -675,6 +718,14 @@ No sample lost its data within three cells or made a decision miss at either
 corner or any frequency. The least margin over the 30 samples is 0.710 V (ss,
 1 MHz, seed 19), and high0 is the greatest 0 over the three cells.
 
+This holds for both inputs through one pcd_buf only. In probes of
+2026-12-23 with the same seeds and one pcd_buf behind the gate (not kept),
+A through two pcd_buf and B through one made seed 30 decide A = 0, B = 1
+wrongly at tt and ss at 1, 5, 50 and 200 MHz (least margin −0.387 to
+−0.647 V), while every output and the chain kept the data. With A through
+one and B through two, the block's order, no sample of the 240 runs
+mis-decided.
+
 The return to zero behaves as in the pcd_buf chain. At 1 MHz every 1 rail
 has followed clk to vdd/4 (0.27 to 0.31 V). From 50 MHz the gate's Y or Y_N
 is still at 0.61 to 0.83 V, and the latest rail of the chain at 0.83 to
@@ -685,9 +736,9 @@ Not run for pcd_and2
 --------------------
 
 * the chain under the sign-off tool and in CI (plan:bench:chain_and2)
-* wire resistance, the ff corner, and mismatch at the skew corners
+* wire resistance, and mismatch at the skew corners
 * data streams other than the de Bruijn sequence above, and unequal input
-  chains deeper than two cells
+  chains deeper than two cells but for the probes above at 200 MHz
 * pcd_and2 driving pcd_and2, or any receiver but pcd_buf
 * the paper's form after extraction, and at corners other than ss_1p08V_125C
 * two-finger devices, and widths of the cross-coupled nMOS and output pMOS

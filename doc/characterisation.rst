@@ -124,6 +124,30 @@ The clock energy is taken with 1 fF on each output. At the slow corner and
 1 MHz the clocks take back slightly more than they deliver, because VDD's
 well leakage over a 1 µs cycle exceeds the cell's own clock energy.
 
+The delays hold for inputs that follow CLK, as the characteriser drives
+them. In a pcd_buf chain the output of the second and later cells crosses
+vdd/2 later, by tens of ns at 1 MHz, because it waits for the
+cell's p-logic stage to decide, so a chain is not timed from the Liberty.
+No bench times a chain yet: the plan's compare bench, which times the adder
+path, is pending (plan:bench:compare). In a probe of 2026-12-23 on the
+extracted eight-cell chain of benches/chain_pcd.sp, not kept, the latest
+rising vdd/2 crossing of a 1 after CLK's was, in ns:
+
+=======  ==========  ===========  ==============  ==============
+clk      first cell  first cell   cells 2 to 8    cells 2 to 8
+         typ         slow         typ             slow
+=======  ==========  ===========  ==============  ==============
+1 MHz    0.22        0.82         52.9 to 81.7    60.9 to 95.2
+5 MHz    0.22        1.33         12.1 to 18.4    14.4 to 22.1
+50 MHz   0.37        0.79         1.53 to 2.35    1.90 to 2.92
+200 MHz  0.22        0.36         0.48 to 0.76    0.60 to 0.98
+=======  ==========  ===========  ==============  ==============
+
+The first cell, driven by ideal inputs and loaded by the second, is within
+0.02 ns of the tables read linearly between 1 and 5 fF at the A pin's
+capacitance at 50 and 200 MHz, and 0.03 to 0.16 ns below them at 1 and
+5 MHz. The later cells are later at every clock of the sweep.
+
 =========================================  =====================================================
 check                                      result
 =========================================  =====================================================

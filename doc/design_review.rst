@@ -191,7 +191,7 @@ The pcd_and2 section of the plan was read after pcd_buf had been measured. Cases
      - Depth counts cells from the ideal source along the deeper input, and pcd_buf's rule holds unchanged.
      - benches/chain_and2.py places pcd_and2 at depth max(depth_a, depth_b) + 1 and each pcd_buf behind it one deeper, and the nominal chain ends at depth 8 with a load at depth 9, as pcd_buf's own chain (tests/test_chain_and2.py). The study holds the extracted cell to depth 7 or more, as pcd_buf_chain_depth does.
 
-A later case was measured on the characterised pcd_buf.
+Later cases were measured on the extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -205,3 +205,7 @@ A later case was measured on the characterised pcd_buf.
      - max_capacitance was the last load index, 40 fF, at which a receiving pcd_buf lost the data.
      - The characteriser measures it at the slow corner and 200 MHz with a receiving pcd_buf.
      - load_pcd_buf, both corners, 1 to 200 MHz.
+   * - L2
+     - The documents stated pcd_and2's decisions, the operating range and the Liberty's timing beyond the runs behind them.
+     - Each claim names its set-up, and failing cases are stated as failing.
+     - Probes of 2026-12-23 (doc/chain_study.rst, doc/characterisation.rst).

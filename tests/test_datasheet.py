@@ -137,6 +137,20 @@ class GoodRun(unittest.TestCase):
         self.assertEqual(rows(self.text, "output fall transition"),
                          [["output fall transition", "4.099", "4.070", "4.080", "4.060"]])
 
+    def test_range_and_power_up_in_the_introduction(self):
+        introduction = self.text.split("\n\n")[2]
+        self.assertIn("VDD must be at its level before clk and clkb swing", introduction)
+        self.assertIn("The corners are typ_1p20V_25C", introduction)
+        self.assertTrue(introduction.endswith("the floating 0 rail leaks above vdd/2 and the data "
+                                              "is lost."), introduction)
+
+    def test_chain_timing_follows_the_delay_table(self):
+        note = [part for part in self.text.split("\n\n") if part.startswith("The CLK arcs'")]
+        self.assertEqual(len(note), 1)
+        self.assertIn("These delays hold for inputs that follow CLK.", note[0])
+        self.assertTrue(note[0].endswith("so a chain is not timed from the Liberty "
+                                         "(doc/characterisation.rst)."), note[0])
+
     def test_energy_keeps_its_sign(self):
         energy = [row for row in rows(self.text, "1 MHz") if len(row) == 5 and "lost" not in row[3]]
         self.assertEqual(energy, [["1 MHz", "0.0825", "\u22120.0172", "1.96", "1.74"]])

@@ -21,6 +21,8 @@ Other tools are used where the machine has them: xschem 3.4.7, Magic 8.3 with th
 | pcd_and2 | Y = A·B·CLK, Y_N = !(A·B)·CLK | 7.68 × 3.78 um, 16 sites | drawn; drc, lvs, pex, lef, abutment, original and routed pass; logic, liberty and arcs stay open until it is characterised (doc/chain_study.rst) |
 | pcd_fa, ifc_stl, sfa_1 | see the plan | | not drawn yet |
 
+The cells are shown at the tt and ss corners, and at fs and sf at 1.2 V 25 °C and 1.08 V 125 °C, with power clocks from 1 to 200 MHz. Below 1 MHz they are not shown: with a 100 kHz clock at 125 °C, and on ff silicon at 125 °C with a 1 MHz clock, the floating 0 rail leaks above vdd/2 and the data is lost (probes of 2026-12-23 of the extracted cells through the study decks of doc/chain_study.rst, not kept).
+
 ### pcd_buf
 
 | port | layer | direction | meaning |
@@ -29,7 +31,7 @@ Other tools are used where the machine has them: xschem 3.4.7, Magic 8.3 with th
 | CLK | Metal2 track, y = 2.94 um | input | power clock of the n-logic stage |
 | CLKB | Metal2 track, y = 0.84 um | input | power clock of the p-logic stage, opposite phase |
 | Y, Y_N | Metal1, x = 4.80 and 0.96 um | output | base-0 dual-rail result |
-| VDD, VSS | Metal1 rails | supply | wells and taps only |
+| VDD, VSS | Metal1 rails | supply | wells and taps only; VDD must be at its level before clk and clkb swing, because a clock above VDD forward-biases the pMOS junctions to the n-well |
 
 The p-logic stage (MPA, MPAN and the cross-coupled MNP, MNPN on CLKB) turns the inputs into the base-1 nodes P and P_N. Each output is a transmission gate from CLK, as the power-clocked DCVSL paper's section 3 converts it: MNY is gated by P and MPY by A_N, and MNYN by P_N and MPYN by A. The left half holds Y_N's devices and the right half, its mirror image, holds Y's, so only P and P_N cross, in poly at the centre. The cell has no Metal2 besides its clock tracks and no Metal3. Widths are MPA, MPAN 1.2 um, MNP, MNPN 0.3 um, MNY, MNYN 0.4 um and MPY, MPYN 0.15 um, all at L = 0.13 um (doc/chain_study.rst). The LEF gives CLK and CLKB as their Metal2 tracks alone, with the Metal1 straps and Via1 cuts under them as obstructions.
 
@@ -41,9 +43,9 @@ The p-logic stage (MPA, MPAN and the cross-coupled MNP, MNPN on CLKB) turns the 
 | mismatch, extracted | no sample of 30 lost within 3 stages, tt and ss at 1, 5, 50 and 200 MHz | signoff bench chain_pcd4 of 2026-12-23 |
 | routed block | 20 pcd_buf, 1 pcd_and2 and 4 sg13g2_buf_1 in a 141.12 × 142.38 um die, 0 detailed-route violations at the twelfth iteration, DRC and LVS of the block pass; clk 126.78 um and clkb 111.78 um of routing; the routed pcd_buf chains lose the data inside (highest 0 0.79 to 0.95 V) and at the block's outputs (pending) | `make test` of 2026-12-23, signoff bench block_chain, doc/block.rst |
 | max_capacitance of Y, Y_N | 11.08 and 11.02 fF (typ), 11.01 and 10.95 fF (slow): 8.75 fF of wire to VSS with a receiving pcd_buf at the slow corner and 200 MHz, plus the Liberty's A and A_N capacitance; at that load the 1 stays within 30.0 mV of vdd (slow, 200 MHz) and the receiver keeps the data at both corners and 1 to 200 MHz | lib/vireo_*.lib, `make char` of 2026-12-23; signoff bench load_pcd_buf of the same `make test`, doc/characterisation.rst |
-| CLK to Y delay at 50 MHz (4.0967 ns) and 5 fF | 0.639 ns rising, 0.406 ns falling (typ); 1.125 and 1.326 ns (slow) | lib/vireo_*.lib, `make char` of 2026-12-23, doc/characterisation.rst |
+| CLK to Y delay at 50 MHz (4.0967 ns) and 5 fF | 0.639 ns rising, 0.406 ns falling (typ); 1.125 and 1.326 ns (slow). These delays hold for inputs that follow CLK. In a pcd_buf chain the output of the second and later cells crosses vdd/2 later at every clock of the sweep, much later at 1 and 5 MHz (52.9 to 95.2 ns after CLK at 1 MHz, typ and slow), so a chain is not timed from the Liberty | lib/vireo_*.lib, `make char` of 2026-12-23; the chain by a probe of 2026-12-23 on chain_pcd's deck, not kept, doc/characterisation.rst |
 | clock energy per cycle in the Liberty, smallest load | 0.52 fJ at 200 MHz to 0.05 fJ at 1 MHz (typ) | same |
-| clock energy per cycle in a chain | 1.30 fJ at 50 MHz, 0.59 fJ at 1 MHz to 1.88 fJ at 200 MHz (typ); 20.8 to 21.5 fJ with no recovery | signoff bench energy_pcd_buf of 2026-12-23, doc/energy.rst |
+| clock energy per cycle of one cell driven by a pcd_buf from ideal inputs and loaded by a further pcd_buf | 1.30 fJ at 50 MHz, 0.59 fJ at 1 MHz to 1.88 fJ at 200 MHz (typ); 20.8 to 21.5 fJ with no recovery. Cells deeper in a chain draw more | signoff bench energy_pcd_buf of 2026-12-23, doc/energy.rst |
 | stated swing | highest 0 0.48 V, lowest 1 vdd − 0.03 V on Y and Y_N; the typical corner reaches 0.490 V at 1 MHz (pending) | pcd_buf's levels in signoff/vireo.toml, from chain_pcd at the slow corner (0.475 V, vdd − 0.024 V) |
 
 ### pcd_and2
@@ -55,7 +57,7 @@ The p-logic stage (MPA, MPAN and the cross-coupled MNP, MNPN on CLKB) turns the 
 | CLK | Metal2 track, y = 2.94 um | input | power clock of the output stage |
 | CLKB | Metal2 track, y = 0.84 um | input | power clock of the p-logic stage, opposite phase |
 | Y, Y_N | Metal1, x = 6.72 and 0.96 um | output | base-0 dual-rail result |
-| VDD, VSS | Metal1 rails | supply | wells and taps only |
+| VDD, VSS | Metal1 rails | supply | wells and taps only; VDD must be at its level before clk and clkb swing, because a clock above VDD forward-biases the pMOS junctions to the n-well |
 
 The p-logic stage on CLKB holds P = A·B through the parallel pMOS MPA and MPB and P_N = !(A·B) through the series pMOS MPAN and MPBN, with the cross-coupled MNP and MNPN. Y is MNY (gate P) with the series pMOS MPYA and MPYB on A_N and B_N from CLK, and Y_N is MNYN (gate P_N) with the parallel pMOS MPYNA and MPYNB on A and B. Widths are MPA, MPB, MPAN, MPBN 1.2 um, MNP, MNPN 0.15 um, MNY, MNYN 0.6 um and the four output pMOS 0.15 um, all at L = 0.13 um, from the sizing study of doc/chain_study.rst. The cell has no Metal2 besides its clock tracks and no Metal3.
 
@@ -63,9 +65,9 @@ The p-logic stage on CLKB holds P = A·B through the parallel pMOS MPA and MPB a
 |---|---|---|
 | area | 29.03 um² | signoff run of 2026-12-23 |
 | wiring capacitance | 7.30 fF | `signoff extract` of 2026-12-23, Magic, capacitance only |
-| p-logic decision, extracted | no miss in 48 nominal runs (tt, ss, fs, sf at both supplies, 1 to 200 MHz, both input orders); worst margin 0.611 V at fs 1.08 V 125 °C, 1 MHz | `benches/and2_study.py --cell` of 2026-12-23 |
+| p-logic decision, extracted | no miss in 48 nominal runs: tt and ss, fs and sf at 1.2 V 25 °C and 1.08 V 125 °C, 1 to 200 MHz, A and B through one and two pcd_buf in both orders; worst margin 0.611 V at fs 1.08 V 125 °C, 1 MHz. It decides A = 0, B = 1 wrongly, with its outputs at their levels, at 200 MHz at tt and ss with A through four pcd_buf and B through one, and at fs 1.08 V with A through two and B through one at 25 °C (50 MHz) and 0 °C (5 and 50 MHz) (pending) | `benches/and2_study.py --cell` of 2026-12-23; the wrong decisions by probes of 2026-12-23 through its decks, not kept, doc/chain_study.rst |
 | chain depth, extracted | the data kept for six cells or more at 43 of 48 conditions, five cells at 200 MHz at 1.08 V 125 °C (ss, fs, sf; pending) | same |
-| mismatch, extracted | no sample of 30 lost or mis-decided within 3 cells, tt and ss at 1, 5, 50 and 200 MHz | same |
+| mismatch, extracted | with both inputs through one pcd_buf, no sample of 30 lost or mis-decided within 3 cells, tt and ss at 1, 5, 50 and 200 MHz. With A through two pcd_buf and B through one, one sample of the 30 decides A = 0, B = 1 wrongly at each of those points, with the outputs right; with A through one and B through two, as in the block, none does (pending) | same |
 | levels of Y and Y_N, extracted | highest 0 0.407 V and lowest 1 vdd − 0.009 V at the slow corner; 0.31 to 0.51 V and within 9 mV of vdd over all corners | same |
 | routed block | one pcd_and2 behind pcd_buf chains of one and two cells and ahead of a further pcd_buf; the path keeps the data to the block's pins y2 and y2_n (highest 0 0.38 to 0.47 V) at both corners and 1 to 200 MHz | `make test` of 2026-12-23, signoff bench block_chain, doc/block.rst |
 
