@@ -101,13 +101,6 @@ class BenchError(Exception):
     pass
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def read_block(block):
     try:
         return netlist_check.read_text(block)
@@ -239,24 +232,11 @@ def load_lines(outputs, inner=None):
 
 
 def write_deck(folder, header, cells, block, vdd, freq, inner=()):
-    for path in (header, cells, block):
-        if not os.path.isfile(path):
-            raise BenchError(f"{path} is missing")
     probes = "".join(f" v(xblock.{name})" for name in inner)
     text = DECK.format(header=os.path.abspath(header), cells=os.path.abspath(cells),
                        block=os.path.abspath(block), vdd=vdd, freq=freq, raw=RAW_NAME,
                        inner=probes, ports=" ".join(block_ports(block)))
-    path = os.path.join(folder, DECK_NAME)
-    with open(path, "w", encoding="utf-8") as stream:
-        stream.write(text)
-    return path
-
-
-def run(folder, deck):
-    try:
-        return spice.run(folder, deck, LOG_NAME)
-    except spice.SpiceError as error:
-        raise BenchError(str(error))
+    return spice.write_deck(folder, DECK_NAME, text, (header, cells, block))
 
 
 def pcd_count(source):
@@ -365,16 +345,17 @@ def main(argv):
     parser.add_argument("netlist", help="the routed block's extraction, build/block/GRID/vireo_block.spice")
     options = parser.parse_args(argv)
     try:
-        folder = environment("SIGNOFF_DIR")
+        folder = spice.environment("SIGNOFF_DIR")
         cells = pcd_count(SOURCE)
         inner = inner_nets(options.netlist, joint_rails(SOURCE))
-        library = os.path.join("lib", f"vireo_{environment('SIGNOFF_CORNER')}.lib")
-        loads = net_loads(options.netlist, environment("SIGNOFF_NETLIST"), SOURCE, library, inner)
-        deck = write_deck(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                          options.netlist, float(environment("SIGNOFF_VDD")),
-                          float(environment("SIGNOFF_FREQ")), inner)
-        text = evaluate(folder, run(folder, deck), cells, inner, loads)
-    except (BenchError, chain_pcd.LevelError, energy.EnergyError, liberty.LibertyError,
+        library = os.path.join("lib", f"vireo_{spice.environment('SIGNOFF_CORNER')}.lib")
+        loads = net_loads(options.netlist, spice.environment("SIGNOFF_NETLIST"), SOURCE, library, inner)
+        deck = write_deck(folder, spice.environment("SIGNOFF_HEADER"),
+                          spice.environment("SIGNOFF_NETLIST"), options.netlist,
+                          float(spice.environment("SIGNOFF_VDD")),
+                          float(spice.environment("SIGNOFF_FREQ")), inner)
+        text = evaluate(folder, spice.run(folder, deck, LOG_NAME), cells, inner, loads)
+    except (BenchError, spice.SpiceError, chain_pcd.LevelError, energy.EnergyError, liberty.LibertyError,
             netlist_check.InputError, ValueError) as error:
         print(f"block_chain: {error}", file=sys.stderr)
         return 2

@@ -74,13 +74,6 @@ class LoadError(Exception):
     pass
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise LoadError(f"{name} is not set")
-    return value
-
-
 def liberty_loads(path, vdd):
     """Each output's max_capacitance and the receiver's pin capacitance on it, in fF."""
     library = liberty.read(path)
@@ -112,9 +105,6 @@ def data_source(bits, freq):
 
 
 def write_deck(folder, header, cells, vdd, freq, limit_wires, over_wires):
-    for path in (header, cells):
-        if not os.path.isfile(path):
-            raise LoadError(f"{path} is missing")
     bits = SETTLE + BITS
     text = DECK.format(header=os.path.abspath(header), cells=os.path.abspath(cells), vdd=vdd,
                        freq=freq, settle=len(SETTLE), cycles=len(bits),
@@ -122,17 +112,7 @@ def write_deck(folder, header, cells, vdd, freq, limit_wires, over_wires):
                        wire_y=f"{limit_wires['Y'] * 1e-15:.6g}", wire_y_n=f"{limit_wires['Y_N'] * 1e-15:.6g}",
                        over_y=f"{over_wires['Y'] * 1e-15:.6g}", over_y_n=f"{over_wires['Y_N'] * 1e-15:.6g}",
                        limit=RAW_NAMES["limit"], over=RAW_NAMES["over"])
-    path = os.path.join(folder, DECK_NAME)
-    with open(path, "w", encoding="utf-8") as stream:
-        stream.write(text)
-    return path
-
-
-def run(folder, deck):
-    try:
-        return spice.run(folder, deck, LOG_NAME)
-    except spice.SpiceError as error:
-        raise LoadError(str(error))
+    return spice.write_deck(folder, DECK_NAME, text, (header, cells))
 
 
 def misses(levels, vdd):
@@ -180,25 +160,26 @@ def arguments(argv):
     parser.add_argument("--liberty", help="default: lib/vireo_$SIGNOFF_CORNER.lib")
     options = parser.parse_args(argv)
     if options.liberty is None:
-        options.liberty = os.path.join("lib", f"vireo_{environment('SIGNOFF_CORNER')}.lib")
+        options.liberty = os.path.join("lib", f"vireo_{spice.environment('SIGNOFF_CORNER')}.lib")
     return options
 
 
 def main(argv):
     try:
         options = arguments(argv)
-        folder = environment("SIGNOFF_DIR")
-        vdd = float(environment("SIGNOFF_VDD"))
-        freq = float(environment("SIGNOFF_FREQ"))
+        folder = spice.environment("SIGNOFF_DIR")
+        vdd = float(spice.environment("SIGNOFF_VDD"))
+        freq = float(spice.environment("SIGNOFF_FREQ"))
         if not vdd > 0 or not freq > 0:
             raise LoadError(f"vdd {vdd:g} V and freq {freq:g} Hz must be positive")
         loads = liberty_loads(options.liberty, vdd)
         limit_wires, over_wires = wires(loads), wires(loads, OVER)
-        deck = write_deck(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                          vdd, freq, limit_wires, over_wires)
-        run(folder, deck)
+        deck = write_deck(folder, spice.environment("SIGNOFF_HEADER"),
+                          spice.environment("SIGNOFF_NETLIST"), vdd, freq, limit_wires, over_wires)
+        spice.run(folder, deck, LOG_NAME)
         text = evaluate(folder, vdd, limit_wires, over_wires, loads)
-    except (LoadError, chain_pcd.LevelError, liberty.LibertyError, ValueError) as error:
+    except (LoadError, spice.SpiceError, chain_pcd.LevelError, liberty.LibertyError,
+            ValueError) as error:
         print(f"load_pcd_buf: {error}", file=sys.stderr)
         return 2
     print(text)

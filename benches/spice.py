@@ -6,6 +6,25 @@ class SpiceError(Exception):
     pass
 
 
+def environment(name):
+    """A setting that signoff gives a bench; unset or empty fails."""
+    value = os.environ.get(name)
+    if not value:
+        raise SpiceError(f"{name} is not set")
+    return value
+
+
+def write_deck(folder, name, text, includes):
+    """Writes the deck text to folder/name once every file that it includes exists."""
+    for path in includes:
+        if not os.path.isfile(path):
+            raise SpiceError(f"{path} is missing")
+    path = os.path.join(folder, name)
+    with open(path, "w", encoding="utf-8") as stream:
+        stream.write(text)
+    return path
+
+
 def run(folder, deck, log_name):
     """ngspice -b on the deck in its folder; its output goes to log_name there and is returned."""
     path = os.path.join(folder, log_name)

@@ -273,7 +273,7 @@ class Deck(unittest.TestCase):
 
     def test_missing_netlist(self):
         with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaisesRegex(load_pcd_buf.LoadError, "is missing"):
+            with self.assertRaisesRegex(load_pcd_buf.spice.SpiceError, "absent.spice is missing"):
                 load_pcd_buf.write_deck(folder, os.path.join(CASES, "header.spice"),
                                         os.path.join(folder, "absent.spice"), 1.08, 200e6,
                                         {"Y": 1.0, "Y_N": 1.0}, {"Y": 1.1, "Y_N": 1.1})
@@ -292,7 +292,7 @@ class Main(unittest.TestCase):
         environment.update(settings)
         output, errors = io.StringIO(), io.StringIO()
         with mock.patch.dict(os.environ, environment, clear=True), \
-                mock.patch.object(load_pcd_buf, "run", wraps=load_pcd_buf.run) as run, \
+                mock.patch.object(load_pcd_buf.spice, "run", wraps=load_pcd_buf.spice.run) as run, \
                 redirect_stdout(output), redirect_stderr(errors):
             if not simulate:
                 run.side_effect = AssertionError("ngspice started")
